@@ -21,7 +21,7 @@ sim: $(VENV)/done
 	signoff sim signoff/frontend.toml pulse --corner tt --samples 0 --out build/sim
 
 test: $(VENV)/done
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v tests crossings
 
 # every configuration, whole; only SIGNOFF PASS is signed off
 signoff: $(VENV)/done
@@ -29,6 +29,27 @@ signoff: $(VENV)/done
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# listed benches at every crossing, outside CI; misses are recorded, not fatal
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings: $(VENV)/done
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	date -u '+%Y-%m-%d %H:%M:%S' > $(CROSSINGS_OUT)/started
+	signoff --version > $(CROSSINGS_OUT)/version
+	$(PYTHON) crossings/generate.py benches $(CROSSINGS_CONFIG) > $(CROSSINGS_OUT)/benches
+	@for corner in $$($(PYTHON) crossings/generate.py corners $(CROSSINGS_CONFIG)); do \
+	  echo "== signoff sim $$(cat $(CROSSINGS_OUT)/benches) at $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) $$(cat $(CROSSINGS_OUT)/benches) --corner $$corner --samples 0 \
+	    -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
+	  echo $$? > $(CROSSINGS_OUT)/$$corner.status; \
+	  grep '^row .*, [a-z]' $(CROSSINGS_OUT)/$$corner.log | grep -v ', met' || true; \
+	done
+	$(PYTHON) crossings/generate.py write $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
 
 pending:
 	@echo "== open items (signoff/pending)"

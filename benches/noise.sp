@@ -22,22 +22,21 @@ Rthreshold threshold_drive VTH 1k
 set filetype=ascii
 
 * integrate the output noise over the band of each figure
-noise v(xfe.fol) isensor dec 20 10meg 5g 1
+* Each sweep stops just past 5 GHz, because ngspice ends a decade sweep at its
+* last grid point below the stop frequency (4.47 GHz for a stop of 5 GHz).
+noise v(xfe.fol) isensor dec 20 10meg 5.02g 1
 write noise.raw
 set appendwrite
-noise v(xfe.vref) vthreshold dec 10 1k 5g
+noise v(xfe.vref) vthreshold dec 10 1k 5.02g
 write noise.raw
 
 * take the idle currents from a short transient
-save i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id]
+save i(v.xvdda.vsource) i(v.xvddd.vsource)
 tran 20p 10n
 meas tran idd_a avg i(v.xvdda.vsource) from=5n to=10n
 meas tran iddd_a avg i(v.xvddd.vsource) from=5n to=10n
-meas tran imn1_a avg @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id] from=5n to=10n
 let idd_ma = -(idd_a + iddd_a) * 1k
-let imn1_ma = imn1_a * 1k
 echo "idd_ma = $&idd_ma"
-echo "imn1_ma = $&imn1_ma"
 
 .endc
 .end

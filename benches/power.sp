@@ -23,7 +23,7 @@ let threshold = v(xfe.fol) + 5m
 alter v.xvth.vlevel dc = $&threshold
 
 * average the supplies over the last 25 ns
-save i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id]
+save i(v.xvdda.vsource) i(v.xvddd.vsource)
 tran 20p 35n
 write power.raw
 .endc

@@ -20,7 +20,7 @@ Itest IN 0 dc 0
 
 * kit resistor drawn as Rf's fixed 20 kohm branch, for each code's nominal
 * value at the corner
-Xreference reference 0 0 sky130_fd_pr__res_high_po w=0.69 l=41.75
+Xreference reference 0 0 sky130_fd_pr__res_high_po w=0.69 l=41.34
 Ireference 0 reference dc 1u
 
 .control
@@ -51,36 +51,9 @@ foreach code 0 1 2 3
   let rf_error_pct = (rf_kohm / nominal - 1) * 100
   echo "rf_kohm_code$code = $&rf_kohm"
   echo "rf_error_pct_code$code = $&rf_error_pct"
-  if $code = 0
-    let overdrive = @m.xfe.xcore.xtia.xfb.xms2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xfe.xcore.xtia.xfb.xms2.msky130_fd_pr__nfet_01v8_lvt[vth]
-    echo "switch_cf2_overdrive_v = $&overdrive"
-  end
-  if $code = 3
-    let overdrive = @m.xfe.xcore.xtia.xfb.xms0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xfe.xcore.xtia.xfb.xms0.msky130_fd_pr__nfet_01v8_lvt[vth]
-    echo "switch_rf0_overdrive_v = $&overdrive"
-    let overdrive = @m.xfe.xcore.xtia.xfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xfe.xcore.xtia.xfb.xms1.msky130_fd_pr__nfet_01v8_lvt[vth]
-    echo "switch_rf1_overdrive_v = $&overdrive"
-  end
 end
 alter itest dc = 0
 reset
-
-* print the DC table of the corner at the deck's own settings
-op
-let in_v = v(in)
-let out_v = v(xfe.xcore.out)
-let mn1_vds_v = v(xfe.xcore.xtia.xamp.d1)
-let sink_vds_v = v(xfe.fol)
-let tail_vsd_v = @m.xfe.xdisc.xmt1.msky130_fd_pr__pfet_01v8[vds]
-let tail_vdsat_v = @m.xfe.xdisc.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
-let tail_margin_mv = (tail_vsd_v - tail_vdsat_v) * 1k
-echo "in_v = $&in_v"
-echo "out_v = $&out_v"
-echo "mn1_vds_v = $&mn1_vds_v"
-echo "sink_vds_v = $&sink_vds_v"
-echo "tail_vsd_v = $&tail_vsd_v"
-echo "tail_vdsat_v = $&tail_vdsat_v"
-echo "tail_margin_mv = $&tail_margin_mv"
 
 * bisect for the threshold at which OUT switches, to about 1 mV
 * Operating points are used here only away from the switching point,
@@ -119,7 +92,7 @@ alter @v.xvth.vscan[pulse] = [ 0 0 0 1u 1u 1n 10u ]
 * hits with the threshold 5 mV above the baseline
 let threshold = baseline_v + 5m
 alter v.xvth.vlevel dc = $&threshold
-save v(out) v(xfe.fol) v(in) v(xfe.vref) i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(xfe.fol) v(in) v(xfe.vref) i(v.xvdda.vsource) i(v.xvddd.vsource)
 tran 5p 60n
 write pulse.raw
 .endc

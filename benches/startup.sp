@@ -1,85 +1,83 @@
-* Bias start-up from supply ramps
-.param vdd=1.8 tramp=10u
+* Front end start-up from supply ramps
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/frontend.spice
+.include $ROOT/benches/board.spice
 
-* feed the supply through 2 ohm with 1 nF at the pin
-Vsup sup 0 DC {vdd} PWL(0 0 {tramp} {vdd})
-Rsup sup vdda 2
-Cdec vdda 0 1n
+.param rf=2 ib=0 hys=1 tramp=10u vth_level=0.3
 
-Xbias vdda 0 vbp vbpc vbnc vbn vbd bias
+* supply pin ramped from 0 V, fed through 2 ohm with 1 nF at the pin
+.subckt ramped_rail PIN
+Vsource source 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Rfeed source PIN 2
+Cpin PIN 0 1n
+.ends ramped_rail
 
-* load the lines with the core's filters and the gates behind them
-Rfp vbp vbpf 200k
-Cfp vbpf vdda 3p
-Rfpc vbpc vbpcf 200k
-Cfpc vbpcf vdda 1.3p
-Rfnc vbnc vbncf 200k
-Cfnc vbncf 0 1.1p
-Rfn vbn vbnf 200k
-Cfn vbnf 0 1.25p
+Xfe VDDA VDDD 0 IN INJ VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0 frontend
+Xvdda VDDA ramped_rail
+Xvddd VDDD ramped_rail
+Xset RF1 RF0 IB1 IB0 HYS1 HYS0 settings rf={rf} ib={ib} hys={hys}
+Xsensor IN 0 sensor
+Xvth VTH threshold level={vth_level}
+Xinj INJ injection
+Cload OUT 0 20f
 
-* load VBD with the discriminator's tail gates, about 50 units
-Cvbd vbd vdda 3p
-
-.nodeset v(xbias.ng)=0.75
+* The bias has a second operating point with no current. The node set steers
+* the full-supply operating point onto the conducting one, which is the final
+* value that each ramp must reach.
+.nodeset v(xfe.xbias.ng)=0.75
 
 .control
 set num_threads=1
-save vdda vbp vbpc vbnc vbn vbd vsup#branch @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xs3.msky130_fd_pr__pfet_01v8[id]
 
-* find the running point with the supply at its final value
+* find the conducting operating point with the supply at its final value
 op
-let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
-let iref_ua = iref*1e6
-let idd_ua = -i(vsup)*1e6
-let startup_off_ua = @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id]*1e6
-let startup_pullup_ua = abs(@m.xbias.xs3.msky130_fd_pr__pfet_01v8[id])*1e6
-let vbp_v = v(vdda)-v(vbp)
-let vbpc_v = v(vdda)-v(vbpc)
-let vbnc_v = v(vbnc)
-let vbn_v = v(vbn)
-let vbd_v = v(vdda)-v(vbd)
-print iref_ua idd_ua startup_off_ua startup_pullup_ua
-print vbp_v vbpc_v vbnc_v vbn_v vbd_v
-set target = $&iref
+let fol_final = v(xfe.fol)
+set fol_final = "$&fol_final"
+echo "fol_final_v = $&fol_final"
 
-* ramp the supply in 10 ns, 1 us and 10 us, keep 15 us after each ramp
+* sum the bias cell's own supply current over its devices on VDDA
+let idd_ua = abs(@m.xfe.xbias.xp1.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp2.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xs4.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp9.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp3.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp4.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp5.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp8.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua * 1e6
+echo "idd_ua = $&idd_ua"
+
+* set the threshold 5 mV above FOL, as in use
+let level = v(xfe.fol) + 5m
+alterparam vth_level = $&level
+
+* ramp the supply in 10 ns, 1 us and 10 us, and watch FOL for 15 us after each
+* Settling is the last time FOL lies more than 1 mV from its final value. A FOL
+* still outside at the end of the window reads the whole 15 us.
 foreach ramp 10e-9 1e-6 10e-6
-  echo "ramp $ramp"
-  alterparam tramp=$ramp
+  alterparam tramp = $ramp
   reset
-  save @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+  save v(xfe.fol)
   let tstop = $ramp + 15e-6
   tran 2n $&tstop 0 20n
-  let ratio = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]/$target
-  let ratio_end = ratio[length(ratio)-1]
-
-  * take the last sample outside 2% of the target, then score a current still 10% off as not started
-  let outside = abs(ratio-1) gt 0.02
-  let tlast = vecmax(time*outside)
-  let settle = (tlast - $ramp)*1e6
-  let settle = settle*(settle gt 0)
-  let started = abs(ratio_end-1) le 0.1
-  let settle = started*settle + (1-started)*15
+  let outside = abs(v(xfe.fol) - $fol_final) gt 1m
+  let tlast = vecmax(time * outside)
+  let settle = (tlast - $ramp) * 1e6
+  let settle = settle * (settle gt 0)
+  let fol_end_mv = (v(xfe.fol)[length(time) - 1] - $fol_final) * 1k
 
   * report each ramp under its own names
   if $ramp lt 1e-7
-    let settle_10ns_us = settle
-    let started_10ns = started
-    let iref_ratio_10ns = ratio_end
-    print settle_10ns_us started_10ns iref_ratio_10ns
+    echo "settle_10ns_us = $&settle"
+    echo "fol_end_10ns_mv = $&fol_end_mv"
   end
   if ($ramp gt 1e-7) and ($ramp lt 5e-6)
-    let settle_1us_us = settle
-    let started_1us = started
-    let iref_ratio_1us = ratio_end
-    print settle_1us_us started_1us iref_ratio_1us
+    echo "settle_1us_us = $&settle"
+    echo "fol_end_1us_mv = $&fol_end_mv"
   end
   if $ramp gt 5e-6
-    let settle_us = settle
-    let started_10us = started
-    let iref_ratio_10us = ratio_end
-    print settle_us started_10us iref_ratio_10us
+    echo "settle_us = $&settle"
+    echo "fol_end_10us_mv = $&fol_end_mv"
   end
 end
 .endc

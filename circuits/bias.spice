@@ -1,5 +1,5 @@
 * Constant-gm bias
-.subckt bias VDDA VSS VBP VBPC VBNC VBN VBD
+.subckt bias VDDA VSS VBP VBPC VBNC VBN VBD VCLAMP VBPU
 
 * beta multiplier, K = 4, 10 uA per branch at tt
 XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x unit, 5 uA/um and L of Mn1
@@ -41,4 +41,14 @@ XN6 NX VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.1 ad=0.145 as=0.145 pd=1.5
 XN7 VBPC NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM1, 5 uA
 XP7 VBPC VBPC NY VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica, 10 um per 10 uA
 XP8 NY VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.32 V at tt, 0.22 V at ss_cold
+
+* clamp gate, Mn1's rest voltage plus 0.15 V
+* The step is a multiplier current through the multiplier's own kind of resistor, so it holds over corners.
+XP10 VCLAMP PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit, 10 uA
+XRC VCLAMP NT VSS sky130_fd_pr__res_high_po w=1.41 l=62 $ 15 kohm
+XN10 NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM1, Mn1's VGS at IB code 0
+
+* pull-up bias
+XN11 VBPU NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM1, 10 uA
+XP11 VBPU VBPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ a fifth of the pull-up, 50 uA in it at rest
 .ends bias

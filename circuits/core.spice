@@ -1,8 +1,8 @@
 * Front-end core
-.subckt core VDDA VSS IN INJ FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN
+.subckt core VDDA VSS IN INJ FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN VBPU VCLAMP
 
 * preamplifier and follower
-Xtia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBPF VBPCF VBNCF tia
+Xtia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBPF VBPCF VBNCF VBPU VCLAMPF tia
 Xfol VDDA VSS OUT FOL VBNF IB1 IB0 follower
 
 * injection capacitor, top plate on IN
@@ -10,8 +10,8 @@ XCinj IN INJ sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF at tt
 
 * bias line filters
 * Each capacitor is a MOS gate to the rail that its line refers to, so supply steps do not reach the gates.
-* The filter alone has its corner at 0.8 MHz, and the gates that it feeds pull it lower.
-XRP VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+* Counted with the gates that it feeds, each filter has its corner under 1 MHz and settles in under 0.35 us.
+XRP VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, 0.2 us with the I1 and I2 gates, 0.34 us at IB code 3
 XCP VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF, inverted at VSG 1.2 V
 XRPC VBPC VBPCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCPC VDDA VBPCF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF, inverted at VSG 1.4 V
@@ -19,6 +19,13 @@ XRNC VBNC VBNCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCNC VSS VBNCF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, inverted at VGS 1.1 V
 XRN VBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCN VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, inverted at VGS 0.8 V
+
+XRCL VCLAMP VCLAMPF VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, 0.25 us
+XCCL1 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
+XCCL2 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
+XCCL3 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
+XCCL4 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
+XCCL5 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
 
 * estimated wire loads, removed once the core is drawn
 * Cw_fol also stands for the follower's p-well to deep n-well junction until extraction.

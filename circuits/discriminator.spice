@@ -2,7 +2,7 @@
 .subckt discriminator VDDA VDDD VSS INP INN OUT HYS1 HYS0 VBD
 
 * stage 1 tail
-XMt1 t1 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 12 VBD units, 120 uA at tt
+XMt1 t1 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units, 120 uA at tt
 
 * stage 1 pair, n-well tied to the tail
 XM1p o1n INP t1 t1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ shortest L and low density keep VSG small for the input range
@@ -13,14 +13,14 @@ XR1p o1p VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13 $ 60 uA puts the output n
 XR1n o1n VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * stage 2
-XMt2 t2 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 12 VBD units
+XMt2 t2 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units
 XM2p o2n o1p t2 t2 sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ L 0.18 has 2.5 times the output resistance of L 0.15
 XM2n o2p o1n t2 t2 sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XR2p o2p VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
 XR2n o2n VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * stage 3
-XMt3 t3 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 12 VBD units
+XMt3 t3 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units
 XM3p o3n o2p t3 t3 sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM3n o3p o2n t3 t3 sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XR3p o3p VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
@@ -51,7 +51,7 @@ XMkp o3p xd o3p VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMkn o3n xe o3n VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator pair
-XMtc tc VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 12 VBD units
+XMtc tc VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units
 XMcp na o3p tc tc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMcn nb o3n tc tc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

@@ -1,25 +1,25 @@
 * Transimpedance preamplifier
 
-.subckt tia_amp VDDA VSS G OUT IB1 IB0 VBP VBPC VBNC
+.subckt tia_amp VDDA VSS G OUT IB1 IB0 VBP VBPC VBNC VBPU
 
 * input device
 * Mn1 runs at the bias multiplier's current density (5 uA/um) and length, so gm1 follows the multiplier's
 * res_high_po and the loop gain gm1*Rf is a ratio of two resistors of the same kind (constant-gm bias).
-XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ 0.4 mA at the unit density, gm1 5.5 mS at tt
+XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 0.4 mA of I1 and I2 at the unit density
 
 * NMOS cascode
-XMnc OUT VBNC D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ I1 at the unit density that VBNC is set for
+XMnc OUT VBNC D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ I1 at the unit density that VBNC is set for
 
 * I1 load
-XMp1 P1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10 VBP units, 0.1 mA
-XMp1c OUT VBPC P1 VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48 $ 10 um per 10 uA, as VBPC expects
+XMp1 P1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10 VBP units, 0.1 mA
+XMp1c OUT VBPC P1 VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ 10 um per 10 uA, as VBPC expects
 
 * I2 into the cascode node
-* The switched groups are 13 and 27 units rather than 30 and 60, so Mn1 carries 0.40, 0.53, 0.67 and 0.80 mA.
-* Twice the current at code 3 keeps Mn1's VGS, and with it IN, low enough for the Rf switches at ss_cold.
-XMp2 D1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=43.5 as=46.4 pd=8.7 ps=29.28 $ 30 units, always on
-XMp3 D1 GB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=14.06 ps=14.06 $ 13 units on IB0
-XMp4 D1 GB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=270 l=1 nf=27 ad=40.6 as=40.6 pd=18.12 ps=18.12 $ 27 units on IB1
+* The switched groups are 13 and 27 units rather than 30 and 60, so I1 and I2 are 0.40, 0.53, 0.67 and 0.80 mA.
+* The smaller steps keep Mn1's VGS, and with it IN, as low as they can for the Rf switches.
+XMp2 D1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 30 units, always on
+XMp3 D1 GB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=130 l=1 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06 $ 13 units on IB0
+XMp4 D1 GB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=270 l=1 nf=27 ad=40.6 as=40.6 pd=288.12 ps=288.12 $ 27 units on IB1
 
 * switch the group gates between VBP and VDDA
 * The bit itself turns the pass device on and the pull-up off, so no inverter is needed, and no switch
@@ -37,23 +37,30 @@ XMb VDDA D1 OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 
 * Co is the capacitance that OUT already has (cascode drains, follower gate, Cf2 when off). No capacitor is added,
 * because the noise is met without one and every femtofarad at OUT costs phase margin at 4.4 kohm.
 
+* pull-up for large hits
+* Its gate follows IN through XCpu, so a hit that cuts Mn1 off turns it on and OUT no longer waits for I1
+* to slew against Cf. At rest it adds about 50 uA to I1.
+XMpu OUT PU VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ L 0.25 keeps its DIBL, and with it the gain at ff_cold, in check
+XRpu VBPU PU VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 40 ns with XCpu
+XCpu PU G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, 0.85 of IN's step reaches the gate
+
 * estimated wire load, removed once the core is drawn
 Cw_d1 D1 VSS 5f
 Cw_out OUT VSS 5f
 .ends tia_amp
 
-.subckt tia_feedback VDDA VSS IN OUT RF1 RF0
+.subckt tia_feedback VDDA VSS IN OUT RF1 RF0 VCLAMP
 
 * fixed 20 kohm
-XR0 OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=42.15 $ 20 kohm at tt with its heads
+XR0 OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=41.34 $ 20 kohm at tt with its heads
 
 * switched branches
-* The switches are lvt in an isolated p-well tied to IN (deep n-well to VDDA), so they see no body effect
-* and keep 0.26 V of overdrive at ss_cold, where IN rests highest.
-XR1 OUT N0 VSS sky130_fd_pr__res_high_po w=0.69 l=42.6 $ 20 kohm branch with its switch
-XMs0 N0 RF0 IN IN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ under 2% of its branch at ss_cold
-XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.6 $ 7.97 kohm branch with its switch
-XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ under 2% of its branch at ss_cold
+* The switches are lvt in an isolated p-well tied to IN (deep n-well to VDDA), so they see no body effect.
+* Their overdrive at ss_cold is 0.26 V at IB code 0 and 0.21 V at code 3, where IN rests highest.
+XR1 OUT N0 VSS sky130_fd_pr__res_high_po w=0.69 l=41.79 $ 20 kohm branch with its switch
+XMs0 N0 RF0 IN IN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ under 2% of its branch at ss_cold
+XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.28 $ 7.97 kohm branch with its switch
+XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 2% of its branch at ss_cold
 
 * feedback capacitors
 * Cf is 196 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
@@ -66,18 +73,17 @@ XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd
 XMi1 RF1B RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XMi2 RF1B RF1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 
-* large-signal limiter
-* Its drain is VDDA, so the charge that it returns to IN after a large hit comes from the supply rather than
-* from I1. It sits in the switches' p-well. It conducts from about 0.5 V (lvt threshold) once the booster has
-* lifted OUT. A wider one refills IN so fast at ff_cold that TOT stops rising with charge above 1 pC.
-XMlim VDDA OUT IN IN sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ leaks under 0.1 nA at rest
+* input clamp
+* It sits in the switches' p-well, with its gate 0.15 V above IN's rest, and carries a large hit's current
+* from the supply once IN has fallen about 0.3 V. TOT then saturates above a few pC while TOA keeps falling.
+XMcl VDDA VCLAMP IN IN sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 80 mA at 60 pC with IN near ground
 
 * estimated wire load, removed once the core is drawn
 Cw_in IN VSS 10f
 Cw_fb OUT VSS 5f
 .ends tia_feedback
 
-.subckt tia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBP VBPC VBNC
-Xamp VDDA VSS IN OUT IB1 IB0 VBP VBPC VBNC tia_amp
-Xfb VDDA VSS IN OUT RF1 RF0 tia_feedback
+.subckt tia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBP VBPC VBNC VBPU VCLAMP
+Xamp VDDA VSS IN OUT IB1 IB0 VBP VBPC VBNC VBPU tia_amp
+Xfb VDDA VSS IN OUT RF1 RF0 VCLAMP tia_feedback
 .ends tia

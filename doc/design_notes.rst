@@ -66,6 +66,50 @@ Late leading edges with a regular-threshold lift device
    A nfet_01v8 in place of the lvt lift device delayed large hits' leading
    edges to 15 to 34 ns at ss_cold. It is an lvt device.
 
+Large hits late and TOT flat above 5 pC
+   With the OUT-gated limiter, hits above 200 to 500 fC drove IN below
+   ground (-3.8 V at 60 pC), Cf dragged OUT down, and TOA came up to 4.5 ns
+   late at tt while TOT stopped rising. The cubic fit over the Landau sample
+   left 26.5 ps at tt and 62.9 ps at ss_cold. A bias-gated input clamp
+   (lvt, 400 um, gate 0.15 V above Mn1's rest VGS) now carries the hit's
+   current from the supply, and a PMOS pull-up whose gate follows IN through
+   a MIM capacitor drives OUT while Mn1 is cut off. The OUT-gated limiter is
+   gone. The transistor residual is 5.6 to 8.3 ps over the corners
+   (``signoff run signoff/frontend.toml`` on 2026-12-22, schematic).
+
+Input clamp alone left TOA late
+   The clamp held IN within about 0.4 V but OUT still slewed on I1 alone
+   against Cf, so TOA at 2 pC came 0.8 ns after TOA at 500 fC, and the
+   residual stayed at 12 to 18 ps. The pull-up fixed the slew.
+
+TOT falling with charge with the limiter kept
+   With the pull-up driving OUT to the rail, the OUT-gated limiter refilled
+   IN within 3 ns of a 20 pC hit, so TOT fell from 8.9 ns at 1 pC to 4.7 ns
+   at 20 pC and overlapped the TOT of 15 fC hits. Removing the limiter left
+   TOT saturating near 12 ns (tt) to 22 ns (ss_cold).
+
+Charge gain of 1.27 mV/fC at ff_cold
+   A 0.15 um pull-up at OUT carried about 80 uA at rest through DIBL, and
+   its drain conductance set OUT's resistance, so the charge gain fell to
+   1.27 mV/fC at ff_cold. Moving its drain under the I1 cascode restored
+   the gain but let the cascode limit its current, and the residual rose to
+   11 to 14 ps. The pull-up is now 120 um at L = 0.25 um with about 50 uA
+   at rest, which keeps at least 1.62 mV/fC at every corner.
+
+Loop bench blind to the pull-up
+   The loop bench split only Mn1's gate from IN, so the pull-up's coupling
+   capacitor closed a second loop around the probe. Its IN plate now moves
+   with Mn1's gate.
+
+Phase margin of 444 degrees
+   The loop bench's phase had wrapped by a turn at one code. The phase at
+   the crossing is now brought into (-360, 0] before the margin is taken.
+
+Rf branches 1.9% long
+   The fixed 20 kohm branch measured 20.38 kohm at tt, and the reference
+   resistor of the Rf rows was drawn 0.4 um shorter than it. Both are now
+   41.34 um, and the switched branches were shortened by the same share.
+
 Follower
 --------
 
@@ -112,3 +156,15 @@ Test inputs left out of the repository
    simulator output (``*.raw``), so a clean clone lacked them and the
    reader's tests could not run. The ignore file now keeps
    ``tests/cases/*.raw``, and the two hand-written cases are committed.
+
+Start-up rows on the reference alone
+   The start-up bench watched the bias reference with ideal R and C for the
+   core's filters. It now runs the whole front end and watches FOL, and the
+   200 kohm VBP filter, 0.7 us with the gates it feeds, took 3.1 to 3.9 us
+   to settle FOL to 1 mV after a fast ramp. It is 60 kohm now, which keeps
+   its corner under 1 MHz and settles within 1.4 us.
+
+Junction perimeters in two conventions
+   Multi-finger devices in the TIA gave perimeters below their width while
+   the discriminator's included the gate edge. Every MOSFET now has
+   diffusion strips 0.29 um long whose perimeter includes the gate edge.

@@ -7,7 +7,8 @@ hand, with no simulation. A second reading of the plan found two more cases
 (S1 and S2). Each case below held for the plan as it was written, and each is
 answered by the circuits and benches listed. Figures quoted here come from
 ``signoff run signoff/frontend.toml`` (signoff 1.6c) on the schematic
-netlists, run on 2026-12-22, unless the entry says otherwise.
+netlists, run on 2026-12-22 after the changes for F1 to F14, unless the
+entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +25,23 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
        opens and the noise and the 4.4 kohm phase margin are lost.
      - blocks output_noise and tia_phase_margin
      - The Rf and Cf2 switches are nfet_01v8_lvt in an isolated p-well tied
-       to IN. Their lowest overdrive is 0.26 V, at ss_cold.
+       to IN. Their lowest overdrive is 0.256 V at ss_cold with ib 0 and
+       0.210 V with ib 3 (see F2).
      - pulse bench: DC transimpedance of every code (rows ``rf_code0`` to
        ``rf_code3``, within 10% of the code's nominal value with the kit
-       resistor of the corner) and each switch's overdrive (rows
+       resistor of the corner); dc bench: each switch's overdrive (rows
        ``switch_rf0_overdrive``, ``switch_rf1_overdrive``,
        ``switch_cf2_overdrive``, at least 0.25 V), at every corner
    * - R2
      - Templates that stop at 200 fC leave large Landau draws to an
        unstated extrapolation, and above about 430 fC Mn1 cuts off.
      - blocks time_walk_residual
-     - A limiter from OUT to IN was planned (see S1 for its fix). The
-       templates and draws belong to the model, which is not built yet.
-     - pending: ``burst_bench`` and ``model``
+     - The input clamp and the pull-up keep the TIA in its loop for any hit
+       (see F1). The model bench runs a ladder of 20 charges from 6 fC to
+       60 pC and takes the 20,000 quantiles of the Landau distribution above
+       6 fC, whose largest is 51 pC; it fails on a charge outside the ladder.
+     - rows ``ladder_residual`` and ``ladder_fires``; pytest on the sample
+       and on a charge outside the ladder; the model's own rows are pending
    * - R3
      - A dead bias passes rows that only have a maximum, and one supply
        ramp with a 1 uA criterion cannot show a start-up fault.
@@ -48,7 +53,7 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
        as not started and reads a failing settle time.
      - rows ``supply_current_*``, ``mn1_current_*``,
        ``bias_current_startup``, ``startup``, ``startup_10ns``,
-       ``startup_1us``; the planted fault is pending (``fault_startup``)
+       ``startup_1us``; fault ``startup_disabled``
    * - R4
      - At ss_cold a long PMOS input pair tops out below the FOL baseline,
        which also rises with the I2 code.
@@ -63,8 +68,11 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
      - A large hit kicks VREF through the pair's gate capacitance, and the
        200 ns filter keeps most of it when the next small hit arrives.
      - degrades margin
-     - Budget of 0.2 mV 25 ns after a 1 pC hit, to be measured.
-     - pending: ``burst_bench``
+     - Budget of 0.2 mV 25 ns after a 1 pC hit. The kick is 0.041 to
+       0.069 mV. The following 6 fC hit still moves by -36.5 to -52.8 ps,
+       from the FOL baseline rather than VREF (doc/attempts).
+     - burst bench: rows ``burst_vref_kick`` (met) and
+       ``burst_toa_shift_1pc`` (pending)
    * - R6
      - At 20 kohm with the highest I2 at ff_cold a fixed Cf gave under 45
        degrees; the plan also had the effect of Co on Q reversed.
@@ -72,13 +80,14 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
      - Cf is always present, Cf2 is switched in while RF1 is 0, and no Co
        is added beyond OUT's own capacitance.
      - loop bench over all 16 Rf and I2 codes at every corner
-       (``tia_stability``); the Cf2 planted fault is pending (``fault_cf2``)
+       (``tia_stability``); the Cf2 fault was dropped (F3)
    * - R7
      - The two-pole model gives 1.65 to 1.84 mV/fC for the real 1.5 ns
        pulse, not the 2.1 of an impulse.
      - degrades margin
-     - Gain is taken from the pulse bench at every corner. The lowest is
-       at ss_cold.
+     - Gain is taken from the pulse bench at every corner. It is 1.61 to
+       1.70 mV/fC, lowest at ss_cold, and 1.491 mV/fC at the
+       ff_high_passives crossing (pending).
      - ``charge_gain`` at every corner; on the extracted core once drawn
    * - R8
      - Mirrored currents fall to about two thirds at ss_cold, which would
@@ -108,16 +117,13 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
        (0.1 mA) while a 1 pC hit peaks at 1.3 mA. Mn1 cuts off and TOT
        grows as Q/I1, too steeply for one cubic to follow.
      - blocks time_walk_residual after layout
-     - The limiter is an nfet_01v8_lvt with its gate at OUT, source at IN
-       and drain at VDDA, in the switches' p-well, so the supply carries
-       a large charge.
-     - Single hits at tt, run once from scratch decks of the pulse bench
-       (threshold 5 mV above the tt baseline, 600 ns) on 2026-12-22, gave
-       a TOT of 6.5, 14.6, 23.0 and 23.6 ns at 0.2, 1, 5 and 20 pC,
-       against about 200 ns at 20 pC for a limiter fed by I1. The leading
-       edge came 1.2, 1.5, 2.5 and 5.2 ns after the hit, so the largest
-       hits walk late. Pending: ``burst_bench`` (TOT and TOA against
-       charge up to 20 pC at every corner)
+     - The supply carries a large hit's charge. The first fix, an lvt
+       device from VDDA to IN gated by OUT, still let large hits walk late
+       (F1). It is replaced by the bias-gated input clamp, which draws the
+       hit's current from VDDA.
+     - model bench: every ladder charge to 60 pC fires once and TOT
+       at 60 pC is 12 to 22 ns over the corners (rows ``ladder_fires``,
+       ``ladder_residual``); burst bench
    * - S2
      - The follower had only VBN, so its sink could not follow the I2 code,
        and every firing row ran at ib = 0.
@@ -128,3 +134,123 @@ netlists, run on 2026-12-22, unless the entry says otherwise.
        moves by about 22 mV over the four codes.
      - rows ``function_ib3``, ``sink_vds_ib3`` and ``tail_margin_ib3`` at
        every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed again by runs on copies of it: a charge ladder
+to 20 pC, the pulse and loop benches at eight crossings, the start-up
+bench at the corner supplies and experiments with Cf2 removed. The cases
+below held for the first cut, and each is answered as listed. Figures come
+from the same run as above, or from ``make crossings`` of the same day
+where a crossing is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - Above 200 to 500 fC IN was driven below ground, Cf dragged OUT down
+       and TOA came back late by up to 8.3 ns while TOT went flat, so the
+       cubic fit left 13 to 42 ps.
+     - blocks time_walk_residual
+     - A bias-gated lvt clamp from VDDA holds IN for any hit up to 60 pC,
+       and a PMOS pull-up whose gate follows IN through a MIM capacitor
+       drives OUT while Mn1 is cut off. The OUT-gated limiter is removed.
+       TOA and TOT now saturate together, and TOA at 60 pC is earlier than
+       at 50 fC at every corner.
+     - rows ``ladder_residual`` (5.6 to 8.3 ps) and ``ladder_fires``;
+       burst bench
+   * - F2
+     - The switch overdrive fell under 0.25 V at ss_cold with ib 3 and at
+       two crossings, and the rows were judged at ib 0 only.
+     - degrades margin
+     - The rows are judged at ib 0 and 3. The circuit is not mended yet:
+       0.210 V at ss_cold with ib 3, 0.172 V at fs cold.
+     - rows ``switch_*_overdrive`` on the dc bench (pending);
+       ``make crossings``
+   * - F3
+     - With Cf at 196 fF the planned Cf2 fault could not fail any row.
+     - a fault that cannot be caught
+     - The Cf2 fault is dropped.
+     - none needed
+   * - F4
+     - Only hysteresis code 3 was judged, with a minimum of 0.
+     - a row that cannot fail
+     - Every code is judged with ranges that tell them apart. Two supply
+       crossings miss code 3's range (pending).
+     - rows ``hysteresis_code0`` to ``hysteresis_code3``
+   * - F5
+     - The loop bench rebuilt the core by hand.
+     - a row judged on another netlist
+     - The loop bench is a command bench that flattens the core's own
+       netlist, from the supplied cells or the extracted core, and splits
+       the amplifier input (Mn1's gate and the pull-up's coupling
+       capacitor) from IN.
+     - rows ``tia_phase_margin``, ``tia_stability``; pytest on a
+       hierarchical and a flat netlist
+   * - F6
+     - The start-up bench ran the bias alone on ideal loads, with a deck
+       parameter that the corner shadowed.
+     - a row judged on a stand-in load
+     - It runs the whole front end, judges FOL within 1 mV, and sets no
+       supply of its own.
+     - rows ``startup``, ``startup_10ns``, ``startup_1us``; fault
+       ``startup_disabled``
+   * - F7
+     - The jitter estimate left out the discriminator's own noise.
+     - a figure that leaves out a term
+     - The discriminator's noise, referred to FOL by its stage-3 gain, is
+       added in quadrature, and both are printed.
+     - jitter bench figures ``vn_fol_mv``, ``vn_disc_mv``
+   * - F8
+     - The Rf reference resistor was shorter than the branch, junction
+       perimeters followed two conventions, and numpy 1.26 was allowed.
+     - degrades trust in a figure
+     - The branches and the reference are drawn alike, every MOSFET follows
+       one perimeter convention, and numpy 2 is required.
+     - rows ``rf_code0`` to ``rf_code3``; pytest in CI
+   * - F9
+     - Figures of the porting note came from scratch decks.
+     - a figure with no run behind it
+     - The porting note quotes the dc bench.
+     - dc bench
+   * - F10
+     - Device probes void every run once the core is extracted.
+     - blocks every row once the core is drawn
+     - Benches that run on the core probe nets and board sources only. Mn1's
+       current, gm/ID, the switch overdrives and the margins come from the
+       dc bench, built from the schematic cells.
+     - dc bench; supply-current rows on both sides for every bench
+   * - F11
+     - The 200 kohm VBP filter took 4 to 6 us to settle FOL.
+     - the 2 us start-up rows fail
+     - The VBP filter is 60 kohm, 0.2 us with the gates it feeds (0.34 us at
+       ib 3). FOL settles within 1.43 us after either fast ramp.
+     - rows ``startup_10ns``, ``startup_1us``
+   * - F12
+     - A random sample reached a median largest charge of 37 pC, and the
+       first cut's seed only 8.9 pC.
+     - a row that can pass when it should fail
+     - The sample is the 20,000 quantiles above 6 fC, largest 51 pC, and
+       the ladder reaches 60 pC.
+     - model bench; pytest on the sample
+   * - F13
+     - Separate benches would simulate the same hits twice.
+     - wastes time
+     - One model bench runs the ladder once per corner and keeps FOL and OUT
+       of each hit for the model.
+     - model bench
+   * - F14
+     - A loop bench built from schematic cells loses the wiring of the
+       drawn core.
+     - degrades margin of tia_phase_margin
+     - The loop bench reads whatever core netlist signoff supplies, the
+       extracted one once the core has its layout.
+     - loop bench, after the core is drawn
+

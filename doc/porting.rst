@@ -7,58 +7,58 @@ CMS ETL*, Section III): an NMOS-input cascode TIA with four Rf settings
 between 4.4 and 20 kohm, a boost current I2 in four settings, a level-shifting
 follower, and a three-stage discriminator with hysteresis whose TOT corrects
 the time walk. Three things changed on the way to SKY130 at 1.8 V, and each
-is described below with this design's own figures. Figures come from
-operating points of the whole front end at each corner (schematic netlists,
-default settings), taken from scratch decks with the same cells and
-corner models that ``signoff run signoff/frontend.toml`` uses. They were
-not repeated in that command's run of 2026-12-22. The FOL baselines, sink
-and tail margins and switch overdrives are those of that run's pulse bench.
+is described below with this design's own figures. Unless a figure says
+otherwise, it is printed by the dc bench (schematic cells, default settings)
+in ``signoff run signoff/frontend.toml`` of 2026-12-22.
 
 Headroom
 --------
 
 SKY130's thresholds are higher than those of a 65 nm process, and the supply
-can fall to 1.62 V. Mn1's threshold is 0.64 V at tt and 0.71 V at ss_cold,
-and a pfet_01v8 at the mirror density needs 1.17 to 1.26 V of VSG.
+can fall to 1.62 V. Mn1's threshold is 0.643 V at tt and 0.710 V at ss_cold.
 
-IN and OUT rest at Mn1's VGS, 0.74 V at tt and 0.77 V at ss_cold. The PMOS
-cascode load then has 0.85 V between OUT and VDDA at ss_cold, shared by a
-source and a cascode that each keep at least 0.2 V. The NMOS cascode holds
-Mn1's drain between 0.25 and 0.34 V over the corners.
+IN and OUT rest at Mn1's VGS, 0.751 V at tt and 0.774 V at ss_cold (0.816 V
+with ib 3). The PMOS cascode load then has about 0.85 V between OUT and VDDA
+at ss_cold, shared by a source and a cascode. The NMOS cascode holds Mn1's
+drain between 0.220 and 0.314 V over the corners.
 
 ETROC0 used a PMOS source follower. Here the discriminator's input pair is
 PMOS, and a PMOS pair with its |VGS| near 1 V can take an input only a few
 hundred millivolts above ground at 1.62 V. The follower is therefore an
 nfet_01v8_lvt with its body on its source, which shifts OUT down to a FOL
-baseline of 0.19 V (ss_cold) to 0.35 V (ff_cold). Its sink still has more
-than 0.15 V of VDS there, and the pair's tail keeps at least 0.33 V above its
-VDSAT. Because Mn1's VGS, and with it FOL, rises with its current, the I2
-steps above the default were made smaller and the follower sink follows the
-IB code.
+baseline of 0.196 V (ss_cold) to 0.356 V (ff_cold). Its sink keeps that VDS,
+and the pair's tail keeps at least 349 mV above its VDSAT (ss_cold, ib 3).
+Because Mn1's VGS, and with it FOL, rises with its current, the I2 steps
+above the default were made smaller and the follower sink follows the IB
+code.
 
 The Rf switches sit at IN, about 0.75 V above ground, and a switch with its
 body on the substrate would lose most of its overdrive to body effect. They
-are lvt devices in an isolated p-well tied to IN, and keep at least 0.26 V
-of overdrive at ss_cold.
+are lvt devices in an isolated p-well tied to IN. Their overdrive is 0.256 V
+at ss_cold with ib 0 but 0.213 V with ib 3, under the 0.25 V that the
+design asks for. This is the one place where 1.8 V is still short, and it is
+open.
 
 gm/ID
 -----
 
-Mn1 is 80 um wide at L = 0.35 um and carries 0.39 mA at tt, so it runs in
-moderate inversion: gm/ID is 14 at tt and 17.5 at ss_cold, and gm1 is 5.5 mS
-at tt. Its current comes from a beta multiplier whose unit device has Mn1's
-length and current density, and whose resistor is the same res_high_po as
-Rf. gm1 then follows that resistor, so the loop gain gm1 Rf is a ratio of
-two resistors: it stays near 31 at every corner while gm1 alone moves from
-4.7 to 6.5 mS. That is why the phase margin at 4.4 kohm stays within about
-half a degree over the corners.
+Mn1 is 80 um wide at L = 0.35 um and carries 0.443 mA at tt, so it runs in
+moderate inversion: gm/ID is 13.5 at tt and 16.9 at ss_cold, and gm1 is
+5.97 mS at tt. Its current is I1 and I2, which come from a beta multiplier
+whose unit device has Mn1's length and current density and whose resistor is
+the same res_high_po as Rf, and about 50 uA of the large-hit pull-up. gm1
+then follows that resistor, so the loop gain gm1 Rf is close to a ratio of
+two resistors: it stays between 32.9 and 35.0 over the four corners while
+gm1 alone moves from 5.12 to 7.03 mS. The phase margin at 4.4 kohm stays
+between 72.9 and 74.7 degrees (loop bench of the same run).
 
 Input capacitance
 -----------------
 
-The sensor's 3.4 pF dominates the input. Mn1's gate capacitance is 143 to
-151 fF over the corners, about 4% of the sensor, so a wider Mn1 would cost
-little noise. The limit on its width is its VGS, which sets the headroom
-above. The injection capacitor adds 100 fF, the switches' gates are counted
-in the netlist, and IN carries an estimated 30 fF of wiring until the core
-is drawn.
+The sensor's 3.4 pF dominates the input. Mn1's gate capacitance, read from
+scratch operating points of the first cut and not printed by any bench, is
+143 to 151 fF over the corners, about 4% of the sensor, so a wider Mn1 would
+cost little noise. The limit on its width is its VGS, which sets the
+headroom above. The injection capacitor adds 100 fF, the switches' gates and
+the large-hit clamp are counted in the netlist, and IN carries an estimated
+30 fF of wiring until the core is drawn.

@@ -5,15 +5,20 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import rawfile, waveform
 from .waveform import MeasureError
 
 # hits of the pulse and jitter benches: (charge in fC, time in s)
 HITS = ((6, 10e-9), (15, 35e-9))
 
-MN1_CURRENT = "i(@m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id])"
 SUPPLY_CURRENTS = ("i(v.xvdda.vsource)", "i(v.xvddd.vsource)")
 FOL = "v(xfe.fol)"
+
+# band of the jitter estimate and the discriminator's devices in the noise summary
+NOISE_BAND = (10e6, 5e9)
+DISCRIMINATOR = re.compile(r"\.xfe\.xdisc\.")
 
 # noise sources by block, matched in this order against ngspice's device
 # names; what is left in the core besides the TIA and follower is the
@@ -42,12 +47,11 @@ def supply_voltage():
     return float(text)
 
 
-def idle_currents(plot, start, stop):
-    """Supply and Mn1 currents in mA, averaged over a stretch with no hit."""
+def idle_current(plot, start, stop):
+    """Supply current in mA, averaged over a stretch with no hit."""
     time = plot["time"]
     supply = -sum(waveform.average(time, plot[name], start, stop) for name in SUPPLY_CURRENTS)
-    mn1 = waveform.average(time, plot[MN1_CURRENT], start, stop)
-    return supply * 1e3, mn1 * 1e3
+    return supply * 1e3
 
 
 def hit_windows(end):
@@ -97,7 +101,7 @@ def pulse(folder):
     fol_peak = waveform.peak(time, plot[FOL], start, stop)
     figures["fol_baseline_v"] = fol_rest
     figures["gain_mv_per_fc"] = (fol_peak - fol_rest) * 1e3 / charge
-    figures["idd_ma"], figures["imn1_ma"] = idle_currents(plot, 2e-9, first - 0.5e-9)
+    figures["idd_ma"] = idle_current(plot, 2e-9, first - 0.5e-9)
     return figures
 
 
@@ -146,31 +150,106 @@ def noise_shares(plot):
     return shares
 
 
+def device_spectra(plot):
+    """Output noise density of each device, in V/sqrt(Hz), from a spectrum plot.
+
+    The names are those of device_noise without the _total part, and the
+    suffixed parts of a device are left out in the same way.
+    """
+    devices = {}
+    for name, vector in plot.vectors.items():
+        if not name.startswith(("onoise.", "onoise_r.")):
+            continue
+        if name.endswith(("_thermal", "_1overf")):
+            continue
+        if re.search(r"\.msky130_fd_pr__\w+\.\w+$", name):
+            continue
+        devices[name] = np.abs(vector)
+    return devices
+
+
+def band_integral(frequency, density, band):
+    """RMS of a noise density integrated over band, in the density's unit times sqrt(Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    low, high = band
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum needs rising frequencies")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the noise spectrum does not cover {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(density) & (density > 0)):
+        raise MeasureError("the noise spectrum holds a value that is not finite and positive")
+
+    # cut the band out of the sweep, with its edges interpolated on log-log axes
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    log_density = np.interp(np.log(grid), np.log(frequency), np.log(density))
+    power = np.exp(2 * log_density) * grid
+
+    # integrate on ln f, where the log grid of the sweep is even
+    return float(np.sqrt(np.trapezoid(power, np.log(grid))))
+
+
+def discriminator_noise(fol, stage3, band=NOISE_BAND):
+    """Noise of the discriminator's own devices referred to FOL, in V rms, and the gain used.
+
+    fol and stage3 are spectrum plots of two noise runs from the same
+    source, one at FOL and one at the stage 3 outputs. The gain from FOL to
+    stage 3 is the ratio of their source-to-output gains, onoise over inoise.
+    The own noise is integrated at stage 3 and divided by that gain at the
+    band's low edge. Referring it frequency by frequency instead would
+    divide the noise above the stages' bandwidth by a gain that has fallen
+    below 1, although the pulse's edge never reaches stage 3 there.
+    """
+    frequency = np.asarray(stage3["frequency"].real, dtype=float)
+    if not np.allclose(np.asarray(fol["frequency"].real, dtype=float), frequency, rtol=1e-9):
+        raise MeasureError("the two noise runs have different frequencies")
+
+    to_fol = np.abs(fol["onoise_spectrum"]) / np.abs(fol["inoise_spectrum"])
+    to_stage3 = np.abs(stage3["onoise_spectrum"]) / np.abs(stage3["inoise_spectrum"])
+    gain = to_stage3 / to_fol
+    if not np.all(np.isfinite(gain) & (gain > 0)):
+        raise MeasureError("no gain from FOL to the discriminator's stage 3")
+    low_gain = float(np.interp(np.log(band[0]), np.log(frequency), gain))
+
+    own = [density for name, density in device_spectra(stage3).items() if DISCRIMINATOR.search(name)]
+    if not own:
+        raise MeasureError("the stage 3 noise run lists no discriminator device")
+    density = np.sqrt(sum(d ** 2 for d in own))
+    return band_integral(frequency, density, band) / low_gain, low_gain
+
+
 def jitter(folder):
     plots = rawfile.read(folder / "jitter.raw")
     integrated = [p for p in plots if p.name.lower().startswith("integrated")]
+    spectra = [p for p in plots if p.name.lower().startswith("noise spectral")]
     transient = [p for p in plots if p.name.lower().startswith("transient")]
-    if len(integrated) != 1 or len(transient) != 1:
-        raise MeasureError("jitter.raw must hold one integrated noise plot and one transient")
-    vn = float(integrated[0]["onoise_total"][0])
+    if len(integrated) != 1 or len(spectra) != 2 or len(transient) != 1:
+        raise MeasureError("jitter.raw must hold one integrated noise plot, two noise spectra "
+                           "and one transient")
+    vn_fol = float(integrated[0]["onoise_total"][0])
+    vn_disc, disc_gain = discriminator_noise(*spectra)
+    vn = float(np.hypot(vn_fol, vn_disc))
+
     plot = transient[0]
     time = plot["time"]
     first = HITS[0][1]
     fol_rest = waveform.average(time, plot[FOL], first - 3e-9, first - 0.5e-9)
-    figures = {"vn_fol_mv": vn * 1e3}
+    figures = {"vn_fol_mv": vn_fol * 1e3, "vn_disc_mv": vn_disc * 1e3, "vn_total_mv": vn * 1e3,
+               "disc_gain": disc_gain}
     for charge, start, _ in hit_windows(time[-1]):
         slope = waveform.slope_at(time, plot[FOL], fol_rest + 5e-3, 50e-12, after=start)
         figures[f"slope_{charge}fc_mv_per_ns"] = slope * 1e-6
         figures[f"le_jitter_{charge}fc_ps"] = vn / slope * 1e12
-    figures["idd_ma"], figures["imn1_ma"] = idle_currents(plot, 2e-9, first - 0.5e-9)
+    figures["idd_ma"] = idle_current(plot, 2e-9, first - 0.5e-9)
     return figures
 
 
 def power(folder):
     plot = rawfile.plot_named(folder / "power.raw", "transient")
     time = plot["time"]
-    supply_ma, mn1_ma = idle_currents(plot, time[-1] - 25e-9, time[-1])
-    return {"power_mw": supply_ma * supply_voltage(), "idd_ma": supply_ma, "imn1_ma": mn1_ma}
+    supply_ma = idle_current(plot, time[-1] - 25e-9, time[-1])
+    return {"power_mw": supply_ma * supply_voltage(), "idd_ma": supply_ma}
 
 
 BENCHES = {"pulse": pulse, "noise": noise, "jitter": jitter, "power": power}

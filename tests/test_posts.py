@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from gougetiming import posts, rawfile
+from gougetiming.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -85,3 +86,109 @@ def test_post_command_line_fails_on_a_missing_file(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such raw file" in result.stderr
+
+
+# sweep of the noise runs: 20 points a decade from 10 MHz to just past 5 GHz
+FREQUENCY = 10 ** np.arange(7, 9.71, 0.05)
+BAND_WIDTH = 5e9 - 10e6
+
+
+def spectrum(vectors, frequency=FREQUENCY):
+    plot = rawfile.Plot("jitter", "Noise Spectral Density Curves", "real")
+    plot.vectors["frequency"] = frequency
+    plot.vectors.update({name: np.broadcast_to(value, frequency.shape).astype(float)
+                         for name, value in vectors.items()})
+    return plot
+
+
+def noise_runs(stage3_gain, own_density, other_density=50e-9):
+    """FOL and stage 3 spectra: the sensor reaches FOL with a gain of 3 V/A."""
+    fol = spectrum({"onoise_spectrum": 3 * 1e-9, "inoise_spectrum": 1e-9})
+    gain = stage3_gain(FREQUENCY) if callable(stage3_gain) else stage3_gain
+    own = "onoise.m.xfe.xdisc.xm1p.msky130_fd_pr__pfet_01v8"
+    stage3 = spectrum({
+        "onoise_spectrum": 3 * gain * 1e-9, "inoise_spectrum": 1e-9,
+        own: own_density, own + ".id": own_density,
+        "onoise_r.xfe.xdisc.xr1p.rbody": own_density,
+        "onoise_r.xfe.xdisc.xr1p.rbody_thermal": own_density,
+        "onoise.m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8": other_density,
+    })
+    return fol, stage3
+
+
+def test_band_integral_of_white_and_falling_densities():
+    print("10 nV/rtHz white, and 1 uV/rtHz at 10 MHz falling as 1/f")
+    white = posts.band_integral(FREQUENCY, np.full(FREQUENCY.shape, 10e-9), posts.NOISE_BAND)
+    assert white == pytest.approx(10e-9 * np.sqrt(BAND_WIDTH), rel=1e-3)
+    falling = posts.band_integral(FREQUENCY, 1e-6 * 1e7 / FREQUENCY, posts.NOISE_BAND)
+    assert falling == pytest.approx(1e-6 * 1e7 * np.sqrt(1 / 1e7 - 1 / 5e9), rel=1e-3)
+
+
+def test_band_integral_fails_short_of_the_band():
+    print("a decade sweep that stops at 4.47 GHz")
+    short = 10 ** np.arange(7, 9.66, 0.05)
+    with pytest.raises(MeasureError, match="does not cover"):
+        posts.band_integral(short, np.full(short.shape, 10e-9), posts.NOISE_BAND)
+
+
+@pytest.mark.parametrize("gain", [40, 80])
+def test_discriminator_noise_is_its_own_share_over_the_gain(gain):
+    print(f"two discriminator devices of 40 nV/rtHz each at stage 3, gain {gain}")
+    vn, used = posts.discriminator_noise(*noise_runs(gain, 40e-9))
+    assert used == pytest.approx(gain)
+    assert vn == pytest.approx(np.sqrt(2) * 40e-9 * np.sqrt(BAND_WIDTH) / gain, rel=1e-3)
+
+
+def test_discriminator_noise_takes_the_gain_at_the_band_edge():
+    print("a stage 3 gain of 40 that falls from 500 MHz")
+    vn, used = posts.discriminator_noise(*noise_runs(lambda f: 40 / (1 + f / 500e6), 40e-9))
+    assert used == pytest.approx(40 / (1 + 10e6 / 500e6), rel=1e-6)
+    assert vn == pytest.approx(np.sqrt(2) * 40e-9 * np.sqrt(BAND_WIDTH) / used, rel=1e-3)
+
+
+def test_discriminator_noise_fails_without_discriminator_devices():
+    fol, stage3 = noise_runs(40, 40e-9)
+    for name in [n for n in stage3.vectors if ".xdisc." in n]:
+        del stage3.vectors[name]
+    with pytest.raises(MeasureError, match="no discriminator device"):
+        posts.discriminator_noise(fol, stage3)
+
+
+def test_discriminator_noise_fails_on_different_sweeps():
+    fol, stage3 = noise_runs(40, 40e-9)
+    fol.vectors["frequency"] = FREQUENCY * 1.01
+    with pytest.raises(MeasureError, match="different frequencies"):
+        posts.discriminator_noise(fol, stage3)
+
+
+def test_jitter_adds_the_discriminator_in_quadrature(tmp_path, monkeypatch):
+    print("0.6 mV at FOL and 0.8 mV of discriminator on a 20 mV/ns edge: 50 ps")
+    integrated = rawfile.Plot("jitter", "Integrated Noise", "real", {"v(onoise_total)": np.array([0.6e-3])})
+    own = 0.8e-3 * 40 / np.sqrt(2 * BAND_WIDTH)
+    fol, stage3 = noise_runs(40, own)
+
+    time = np.arange(0, 60e-9, 5e-12)
+    level = np.full(time.shape, 0.25)
+    for _, hit in posts.HITS:
+        rising = (time >= hit) & (time < hit + 2e-9)
+        level[rising] += 20e6 * (time[rising] - hit)
+    transient = rawfile.Plot("jitter", "Transient Analysis", "real",
+                             {"time": time, "v(xfe.fol)": level,
+                              "i(v.xvdda.vsource)": np.full(time.shape, -1.1e-3),
+                              "i(v.xvddd.vsource)": np.full(time.shape, -0.1e-3)})
+
+    monkeypatch.setattr(rawfile, "read", lambda path: [integrated, fol, stage3, transient])
+    figures = posts.jitter(tmp_path)
+    assert figures["vn_disc_mv"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["vn_total_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["le_jitter_15fc_ps"] == pytest.approx(50, rel=2e-3)
+    assert figures["le_jitter_6fc_ps"] == pytest.approx(50, rel=2e-3)
+    assert figures["idd_ma"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_jitter_fails_without_the_stage3_spectrum(tmp_path, monkeypatch):
+    integrated = rawfile.Plot("jitter", "Integrated Noise", "real", {"v(onoise_total)": np.array([0.6e-3])})
+    fol, _ = noise_runs(40, 1e-9)
+    monkeypatch.setattr(rawfile, "read", lambda path: [integrated, fol])
+    with pytest.raises(MeasureError, match="two noise spectra"):
+        posts.jitter(tmp_path)

@@ -22,7 +22,7 @@ described in `doc/porting.rst`.
            Cinj          +--------+                                  sink                 v
    INJ ----||                                                               [ 3 gain stages ]--[ comparator ]--[ buffer ]-- OUT
                   [ bias: beta multiplier on res_high_po, start-up, mirrors ]          ^      HYS1 HYS0      (VDDD)
-                     VBP VBPC VBNC -> TIA, VBN -> follower, VBD -> discriminator       |
+                     VBP VBPC VBNC VBPU VCLAMP -> TIA, VBN -> follower, VBD -> discr.  |
    VTH ---[ vth_filter: 100 kohm, 2 pF ]-- VREF ---------------------------------------+
 ```
 
@@ -30,9 +30,21 @@ The technique that sets the design apart is in the bias block: Mn1's
 current comes from a beta multiplier built on the same res_high_po as the
 feedback resistor, with a unit device at Mn1's length and current density.
 Mn1's gm then follows that resistor, so the loop gain gm1·Rf is a ratio of
-resistors and stays near 31 at every corner (operating points of the
-schematic, `doc/porting.rst`), and the phase margin at 4.4 kohm stays
-within half a degree of 59 degrees (the run below).
+resistors and stays between 32.9 and 35.0 at the four corners (dc bench of
+the run below, `doc/porting.rst`), while the phase margin at 4.4 kohm
+stays between 72.9 and 74.7 degrees (loop bench of the same run).
+
+## Large hits
+
+The Landau tail reaches tens of picocoulombs, and such a hit must still fire
+once and early, with a TOT from which its TOA follows. Two devices keep the
+TIA in its loop for any hit up to 60 pC. An lvt clamp from VDDA to IN, with
+its gate 0.15 V above a copy of Mn1's rest VGS, carries the hit's current
+from the supply once IN has fallen about 0.3 V. A PMOS pull-up at OUT, whose
+gate follows IN through a 150 fF MIM capacitor, drives OUT up while Mn1 is
+cut off, so OUT no longer slews on I1 against Cf. TOA then keeps falling
+with charge and TOT saturates at 12 to 22 ns at 60 pC, depending on the
+corner (model bench of the run below).
 
 ## Results
 
@@ -47,42 +59,52 @@ otherwise.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.840 | 1.719 (ss_cold) | schematic | met |
-| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.657 | 0.657 (tt) | schematic; extracted core required | met on the schematic |
-| le_jitter_15fc (estimate) | at most 50 ps | 33.4 | 36.5 (ss_hot) | schematic; extracted core required | met on the schematic |
-| tia_phase_margin at 4.4 kohm | at least 55 deg | 59.29 | 59.01 (ss_hot) | schematic | met |
+| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.699 | 1.607 (ss_cold) | schematic | met |
+| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.614 | 0.614 (tt) | schematic; extracted core required | met on the schematic |
+| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 33.2 | 36.5 (ss_hot) | schematic; extracted core required | met on the schematic |
+| tia_phase_margin at 4.4 kohm | at least 55 deg | 74.2 | 72.9 (ss_cold) | schematic | met |
 | function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | schematic | met |
 | function_typical | 1 | 1 | | schematic | met |
-| function_mismatch, 20 samples at tt, seed 1 | 1 | 1 | 1 (every sample) | schematic | met |
-| tia_stability, every Rf and I2 code | at least 45 deg | 59.16 | 58.90 (ss_hot) | schematic | met |
+| function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | schematic | met |
+| tia_stability, every Rf and I2 code | at least 45 deg | 72.6 | 71.5 (ss_hot) | schematic | met |
 | startup, 10 us ramp | at most 10 us | 0 | 0 (every corner) | schematic | met |
-| power | at most 3.5 mW (tt) | 2.056 | | schematic | met |
+| power | at most 3.5 mW (tt) | 2.193 | | schematic | met |
 | threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.045 | 0.045 (tt) | schematic | met |
 | time_walk_residual | at most 10 ps | | | model | not built (pending) |
 | model_agreement | at most 15 % | | | model | not built (pending) |
-| le_jitter_6fc (stretch) | at most 100 ps | 66.0 | 74.9 (ss_hot) | schematic | met |
-| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 30.2 | 32.4 (ss_hot) | schematic | missed, gates nothing |
+| le_jitter_6fc (stretch) | at most 100 ps | 68.5 | 77.9 (ss_hot) | schematic | met |
+| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 30.7 | 33.2 (ss_hot) | schematic | missed, gates nothing |
 
 The configuration also holds rows of the project's own, which answer the
 design review (`doc/design_review.rst`). Their figures, from the same run:
 
-| Row | Limit | Worst (corner) |
-|---|---|---|
-| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -1.27 % (code 3, ff_cold) |
-| switch_rf0, switch_rf1, switch_cf2 overdrive | at least 0.25 V | 0.261 V (Cf2, ss_cold) |
-| supply current of each bench | 0.5 to 2.5 mA | 0.770 to 1.286 mA |
-| Mn1 current of each bench | 0.2 to 1.0 mA | 0.270 to 0.410 mA |
-| bias_current_startup | 30 to 100 uA | 42.9 uA (ss_cold) |
-| startup_10ns, startup_1us | at most 2 us | 0.39 us (10 ns ramp, ss_hot) |
-| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.189 V (ss_cold) |
-| tail_margin, tail_margin_ib3 | at least 50 mV | 319 mV (ss_cold, ib = 3) |
-| function_ib3 | 1 | 1 (every corner) |
-| hysteresis_code3 | 0 to 1 mV | 0.607 to 0.832 mV (ss_cold to ff_cold) |
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 8.30 ps (ss_cold) | met |
+| ladder_fires, every ladder hit from 6 fC to 60 pC | 1 | 1 (every corner) | met |
+| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.069 mV (ff_cold) | met |
+| burst_toa_shift_0p2pc | -20 to 20 ps | -6.6 ps (ss_hot) | met |
+| burst_toa_shift_1pc | -20 to 20 ps | -52.8 ps (ss_hot) | missed (pending) |
+| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.30 % (code 3, ff_cold) | met |
+| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 | at least 0.25 V | 0.210 V (Cf2, ss_cold, ib 3) | missed (pending) |
+| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 1.43 us (10 ns ramp, ss_hot) | met |
+| bias_current_startup | 30 to 100 uA | 42.9 uA (ss_cold) | met |
+| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.304 to 0.472 mA | met |
+| supply current of each bench | 0.5 to 2.5 mA | 0.819 to 1.369 mA | met |
+| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.196 V (ss_cold) | met |
+| tail_margin, tail_margin_ib3 | at least 50 mV | 349 mV (ss_cold, ib 3) | met |
+| function_ib3 | 1 | 1 (every corner) | met |
+| hysteresis_code0 | at most 0.15 mV | 0.075 mV (ss_cold) | met |
+| hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.26 to 0.56 mV | met |
+| hysteresis_code3 | 0.5 to 1 mV | 0.61 to 0.85 mV | met |
+| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 11.7 mV | missed (pending) |
 
 The jitter rows are estimates, the integrated output noise divided by the
 slope at the threshold, as the specification defines them. The signoff
 report of a run (`spec/table.md` and `spec/values.csv` in its folder) holds
-every figure at every corner.
+every figure at every corner. `make crossings` runs the pulse, dc, loop and
+startup benches at eight crossings outside CI and writes
+`doc/crossings.rst`, misses included.
 
 ## Sign-off and status
 
@@ -90,10 +112,13 @@ The project needs the `signoff` command, which runs every bench at every
 corner and holds each figure to its limit. Only a run that ends in
 SIGNOFF PASS is signed off. The front end currently ends in SIGNOFF OPEN,
 which means that everything that fails is on the list of open items,
-`signoff/pending`. That list holds the model's two rows, the missed stretch
-row, and every part not built yet: the drawn and extracted core, the Python
-model, the DAC, the datasheet, the burst bench, the crossing runs and the
-planted faults.
+`signoff/pending`. That list holds the model's two rows, the own rows
+missed above with their attempts in `doc/attempts/`, the misses of the
+crossings, the missed stretch row, and every part not built yet: the drawn
+and extracted core, the Python model, the DAC, the datasheet and the
+planted faults of the layout and the model. The planted start-up fault
+(`tests/faults/startup_disabled.patch`) must fail the startup row in every
+run.
 
 ## Getting started
 
@@ -104,10 +129,11 @@ You need GNU make, ngspice 45, Python 3.11 with `venv`, the SKY130 PDK under
 |---|---|
 | `make sim` | runs the pulse bench at tt and prints firing, charge gain and TOT (about one minute) |
 | `make check` | runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
+| `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about five minutes on four cores |
 
 `.ci/run` installs what is missing (make, ngspice, python3-venv), builds the
 Python environment under `build/venv` and calls `make check` with an empty
-HOME. A whole run takes about four minutes on two cores.
+HOME. A whole run takes about three minutes on eight cores.
 
 ## Ports
 
@@ -130,20 +156,21 @@ the supply.
 | Setting | Code 0 | Code 1 | Code 2 | Code 3 | Default |
 |---|---|---|---|---|---|
 | Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
-| Mn1 current (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
-| Hysteresis (HYS1 HYS0) | not measured | 0.30 mV (tt) | not measured | 0.61 to 0.83 mV | 1 |
+| I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
+| Hysteresis (HYS1 HYS0) | -0.003 to 0.075 mV | 0.26 to 0.30 mV | 0.42 to 0.56 mV | 0.61 to 0.85 mV | 1 |
 
-The hysteresis of code 1 was read at tt only (0.30 mV, `make sim` on
-2026-12-22), and that of code 3 at every corner by the run above. Codes 0
-and 2 have no bench yet.
+Mn1 also carries the large-hit pull-up's rest current of about 50 uA, so
+its current is 0.443 mA at code 0 and 0.834 mA at code 3 (tt). The
+hysteresis ranges span the four corners. Both come from the run above.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block: bias, tia, follower, core, vth_filter, discriminator, frontend |
-| `benches/` | ngspice decks: pulse, noise, jitter, loop, power, startup, and the board models |
-| `gougetiming/` | Python that reads raw files and measures the benches' figures |
-| `tests/` | pytest cases of the measurement code, with inputs in `tests/cases/` |
+| `benches/` | ngspice decks: pulse, dc, noise, jitter, power, startup, burst, the ladder template of the model bench, and the board models |
+| `gougetiming/` | Python that reads raw files and measures the benches' figures, the Landau sample, the charge ladder and the loop bench |
+| `tests/` | pytest cases of the measurement code, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
-| `doc/` | design review, porting note, design notes |
+| `crossings/` | the configuration of the crossings, the generator of `doc/crossings.rst` and its tests |
+| `doc/` | design review, porting note, design notes, crossings, attempts at missed limits |
