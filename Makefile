@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check test signoff pending clean
+.PHONY: all sim check test signoff pending clean layout gds
 
 all: check
 
@@ -23,8 +23,19 @@ sim: $(VENV)/done
 test: $(VENV)/done
 	$(PYTHON) -m pytest -v tests crossings
 
+# drawn core and its picture
+GDS := build/gds/core.gds
+
+gds: $(GDS)
+
+$(GDS): layout/core.py $(VENV)/done
+	$(PYTHON) layout/core.py $@
+
+layout: $(GDS)
+	$(PYTHON) layout/render.py $(GDS) doc/core_layout.png
+
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(GDS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \

@@ -1,19 +1,32 @@
 * Front end: DC table of the schematic cells
-.include $ROOT/circuits/core.spice
-.include $ROOT/circuits/frontend.spice
 .include $ROOT/benches/board.spice
+
+* front end built from the schematic leaf cells, with the instance names of
+* frontend and core, so that the device probes below hold once the core is
+* drawn and extracted
+* The bias-line filters and Cinj carry no DC current, so they are left out.
+.subckt core_cells VDDA VSS IN FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN VBPU VCLAMP
+Xtia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBP VBPC VBNC VBPU VCLAMP tia
+Xfol VDDA VSS OUT FOL VBN IB1 IB0 follower
+.ends core_cells
+
+.subckt frontend_cells VDDA VDDD VSS IN VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0
+Xbias VDDA VSS VBP VBPC VBNC VBN VBD VCLAMP VBPU bias
+Xcore VDDA VSS IN FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN VBPU VCLAMP core_cells
+Xvth VTH VREF VSS vth_filter
+Xdisc VDDA VDDD VSS FOL VREF OUT HYS1 HYS0 VBD discriminator
+.ends frontend_cells
 
 .param rf=2 ib=0 hys=1
 .csparam rf_code={rf}
 .csparam bit_level={vdd}
 
-Xfe VDDA VDDD 0 IN INJ VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0 frontend
+Xfe VDDA VDDD 0 IN VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0 frontend_cells
 Xvdda VDDA rail
 Xvddd VDDD rail
 Xset RF1 RF0 IB1 IB0 HYS1 HYS0 settings rf={rf} ib={ib} hys={hys}
 Xsensor IN 0 sensor
 Xvth VTH threshold level=0.3
-Xinj INJ injection
 Cload OUT 0 20f
 
 * test current out of IN for Rf

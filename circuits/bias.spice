@@ -1,29 +1,29 @@
 * Constant-gm bias
 .subckt bias VDDA VSS VBP VBPC VBNC VBN VBD VCLAMP VBPU
 
-* beta multiplier, K = 4, 10 uA per branch at tt
-XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1x unit, 5 uA/um and L of Mn1
-XM2 PG NG NR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ K = 4 units
+* beta multiplier, K = 4, 20 uA per branch at tt
+* XM1 is two units, because with one the mismatch of XM1 and XM2 moved Mn1's current by about 20 % (sigma).
+XM1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 units at 5 uA/um and L of Mn1
+XM2 VBP NG NR VSS sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ K = 4 units
 * Mn1 runs at XM1's current density and length, so gm1 follows this resistor and gm1*Rf is a ratio of two res_high_po.
-XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=27.5 $ 6.6 kohm for 10 uA at tt
-XP1 NG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
-XP2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
+XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=13.39 $ 3.3 kohm for 20 uA at tt
+XP1 NG VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 2 VBP units
+
+* VBP diode, two VBP units in the multiplier's own branch
+* VBP is the multiplier's own diode. A separate diode fed by a copy of XM1 added that copy's mismatch to I1 and I2.
+XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
+XP9 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
 
 * start-up
-* XS3 and XS4 are always on and hold START high while the loop is dead, so XS1 pulls PG down.
+* XS3 and XS4 are always on and hold START high while the loop is dead, so XS1 pulls VBP down.
 * Once NG rises, XS2 pulls START to VSS and cuts XS1 off.
 XS4 NU VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1.2 uA at ff_cold
 XS3 START VSS NU VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
 XS2 START NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds START near VSS once running
-XS1 PG START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PG down while START is high
-
-* VBP diode
-* VBP has its own diode so that the core's filter capacitors do not slow the loop at start-up.
-XN8 VBP NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM1, 10 uA
-XP9 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
+XS1 VBP START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls VBP down while START is high
 
 * VBN diode
-XP3 VBN PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit, 10 uA
+XP3 VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit, 10 uA
 XN3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBN unit
 
 * VBD diode
@@ -32,7 +32,7 @@ XP4 VBD VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 
 * VBNC stack at 5 uA
 * XN6 sits in triode and sets the 0.2 to 0.35 V that Mn1's drain will see under the cascode.
-XP5 VBNC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half VBP unit, 5 uA
+XP5 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half VBP unit, 5 uA
 XN5 VBNC VBNC NX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at 5 uA/um
 XN6 NX VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.3 V at tt, 0.24 V at ss_cold
 
@@ -44,11 +44,11 @@ XP8 NY VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.7
 
 * clamp gate, Mn1's rest voltage plus 0.15 V
 * The step is a multiplier current through the multiplier's own kind of resistor, so it holds over corners.
-XP10 VCLAMP PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit, 10 uA
+XP10 VCLAMP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit, 10 uA
 XRC VCLAMP NT VSS sky130_fd_pr__res_high_po w=1.41 l=62 $ 15 kohm
 XN10 NT NT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM1, Mn1's VGS at IB code 0
 
 * pull-up bias
 XN11 VBPU NG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XM1, 10 uA
-XP11 VBPU VBPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ a fifth of the pull-up, 50 uA in it at rest
+XP11 VBPU VBPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a sixth of the pull-up, 60 uA in it at rest
 .ends bias

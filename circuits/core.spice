@@ -11,8 +11,19 @@ XCinj IN INJ sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF at tt
 * bias line filters
 * Each capacitor is a MOS gate to the rail that its line refers to, so supply steps do not reach the gates.
 * Counted with the gates that it feeds, each filter has its corner under 1 MHz and settles in under 0.35 us.
-XRP VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm, 0.2 us with the I1 and I2 gates, 0.34 us at IB code 3
-XCP VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF, inverted at VSG 1.2 V
+* VBP carries 10 pF, because a large hit kicks it through the I2 sources' gate-drain overlap, and a
+* 3 pF line still held a shift 25 ns later that moved the next small hit's TOA by 50 ps.
+XRP VBP VBPF VSS sky130_fd_pr__res_high_po w=0.35 l=18 $ 18 kohm, 0.22 us with the gates, 0.26 us at IB code 3
+XCP VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF each, inverted at VSG 1.2 V
+XCP2 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP3 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP4 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP5 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP6 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP7 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP8 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP9 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XCP10 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XRPC VBPC VBPCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCPC VDDA VBPCF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF, inverted at VSG 1.4 V
 XRNC VBNC VBNCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
@@ -26,10 +37,4 @@ XCCL2 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=2
 XCCL3 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
 XCCL4 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
 XCCL5 VSS VCLAMPF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF
-
-* estimated wire loads, removed once the core is drawn
-* Cw_fol also stands for the follower's p-well to deep n-well junction until extraction.
-Cw_in IN VSS 20f
-Cw_out OUT VSS 10f
-Cw_fol FOL VSS 30f
 .ends core

@@ -5,8 +5,8 @@
 XMt1 t1 VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units, 120 uA at tt
 
 * stage 1 pair, n-well tied to the tail
-XM1p o1n INP t1 t1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ shortest L and low density keep VSG small for the input range
-XM1n o1p INN t1 t1 sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ shortest L and low density keep VSG small for the input range
+XM1p o1n INP t1 t1 sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ W/L of 200 keeps VSG small for the input range, 18 um2 for the offset
+XM1n o1p INN t1 t1 sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=4 ad=8.7 as=13.05 pd=62.32 ps=93.48 $ W/L of 200 keeps VSG small for the input range, 18 um2 for the offset
 
 * stage 1 loads
 XR1p o1p VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13 $ 60 uA puts the output near 0.4 V for stage 2
@@ -27,10 +27,10 @@ XR3p o3p VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
 XR3n o3n VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * hysteresis current, switched shares of a VBD unit
-XMh0 h0 VBD hs0 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 0.7 uA, 0.22 mV at the input
+XMh0 h0 VBD hs0 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=1.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 1 uA, sized for code 3 at the corners and crossings
 XMs0 hs0 hys0b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh1 h0 VBD hs1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two shares as separate devices, because a wider one falls in a model bin that fails
-XMh2 h0 VBD hs1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMh1 h0 VBD hs1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=1.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two shares as separate devices, because a wider one falls in a model bin that fails
+XMh2 h0 VBD hs1 VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=1.4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMs1 hs1 hys1b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * standing share, so code 0 keeps enough hysteresis to ride out its own switching kick

@@ -39,14 +39,10 @@ XMb VDDA D1 OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 
 
 * pull-up for large hits
 * Its gate follows IN through XCpu, so a hit that cuts Mn1 off turns it on and OUT no longer waits for I1
-* to slew against Cf. At rest it adds about 50 uA to I1.
+* to slew against Cf. At rest it adds about 60 uA to I1.
 XMpu OUT PU VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ L 0.25 keeps its DIBL, and with it the gain at ff_cold, in check
 XRpu VBPU PU VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 40 ns with XCpu
 XCpu PU G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, 0.85 of IN's step reaches the gate
-
-* estimated wire load, removed once the core is drawn
-Cw_d1 D1 VSS 5f
-Cw_out OUT VSS 5f
 .ends tia_amp
 
 .subckt tia_feedback VDDA VSS IN OUT RF1 RF0 VCLAMP
@@ -63,9 +59,9 @@ XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.28 $ 7.97 kohm branch with 
 XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 2% of its branch at ss_cold
 
 * feedback capacitors
-* Cf is 196 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
+* Cf is 188 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
 * and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, which keeps its margin at ss_hot.
-XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 196 fF
+XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ 188 fF, 4% under the first cut so the gain holds at ff with high passives
 XCf2 OUT N2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 kohm puts its pole above 3 GHz
 
@@ -77,10 +73,6 @@ XMi2 RF1B RF1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * It sits in the switches' p-well, with its gate 0.15 V above IN's rest, and carries a large hit's current
 * from the supply once IN has fallen about 0.3 V. TOT then saturates above a few pC while TOA keeps falling.
 XMcl VDDA VCLAMP IN IN sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 80 mA at 60 pC with IN near ground
-
-* estimated wire load, removed once the core is drawn
-Cw_in IN VSS 10f
-Cw_fb OUT VSS 5f
 .ends tia_feedback
 
 .subckt tia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBP VBPC VBNC VBPU VCLAMP

@@ -110,6 +110,21 @@ Rf branches 1.9% long
    resistor of the Rf rows was drawn 0.4 um shorter than it. Both are now
    41.34 um, and the switched branches were shortened by the same share.
 
+TOA of a small hit moved by a large hit 25 ns earlier
+   Mn1's drain swings by about 1.3 V in a large hit and kicks the filtered
+   VBP line through the gate-drain overlap of the I2 sources. The line was
+   still 0.7 mV off 25 ns after OUT fell, which moved I1 and I2, the FOL
+   baseline, and the next 6 fC hit's TOA by 37 to 53 ps. The VBP line now
+   carries 10 pF with an 18 kohm resistor. The VBP diode is the beta
+   multiplier's own 20 uA branch, which charges the line within the
+   start-up budget.
+
+Charge gain under 1.5 mV/fC with ff transistors and high passives
+   The crossing with ff transistors and high res and cap read 1.491 mV/fC.
+   Cf is now 188 fF instead of 196 fF, and the pull-up's rest current was
+   raised from about 50 to 60 uA to win back the large-hit residual that a
+   smaller Cf costs.
+
 Follower
 --------
 
@@ -168,3 +183,22 @@ Junction perimeters in two conventions
    Multi-finger devices in the TIA gave perimeters below their width while
    the discriminator's included the gate edge. Every MOSFET now has
    diffusion strips 0.29 um long whose perimeter includes the gate edge.
+
+Device probes void the dc bench on the extracted core
+   The dc bench reached Mn1 and the switches through the core's instance
+   path, which extraction renames. It now builds the front end from the
+   schematic leaf cells under the same instance names, without the
+   bias-line filters and Cinj, which carry no DC current.
+
+Loop bench open on half of Mn1
+   Magic lists half of Mn1's fingers with VSS as the first diffusion, so a
+   split that looked for VSS as the source moved only eight of sixteen
+   fingers and every margin read -999. Mn1's fingers and the pull-up are now
+   matched in either diffusion order.
+
+Rows lost on extraction
+   The extracted core carries 99 fF on OUT, 283 fF on IN and 136 fF on D1,
+   against 15, 30 and 5 fF of estimated wire load. The charge gain fell by
+   about 10%, and the ladder residual at ss_cold, the TOA shift after a
+   1 pC hit and the start-up after a 10 ns ramp now miss. They are open.
+

@@ -6,9 +6,9 @@ who had only the specification and the plan. They worked concrete cases by
 hand, with no simulation. A second reading of the plan found two more cases
 (S1 and S2). Each case below held for the plan as it was written, and each is
 answered by the circuits and benches listed. Figures quoted here come from
-``signoff run signoff/frontend.toml`` (signoff 1.6c) on the schematic
-netlists, run on 2026-12-22 after the changes for F1 to F14, unless the
-entry says otherwise.
+``signoff run signoff/frontend.toml`` (signoff 1.6c), run on 2026-12-22
+after the changes for F1 to F14, with the drawn core as extracted and the
+other blocks as schematics, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +68,10 @@ entry says otherwise.
      - A large hit kicks VREF through the pair's gate capacitance, and the
        200 ns filter keeps most of it when the next small hit arrives.
      - degrades margin
-     - Budget of 0.2 mV 25 ns after a 1 pC hit. The kick is 0.041 to
-       0.069 mV. The following 6 fC hit still moves by -36.5 to -52.8 ps,
-       from the FOL baseline rather than VREF (doc/attempts).
+     - Budget of 0.2 mV 25 ns after a 1 pC hit. The kick is 0.096 to
+       0.137 mV. The following 6 fC hit moves by -40.5 to -58.8 ps, from
+       the FOL baseline rather than VREF; with the estimated wire loads the
+       10 pF VBP filter had brought it to -9.9 to -17.7 ps (doc/attempts).
      - burst bench: rows ``burst_vref_kick`` (met) and
        ``burst_toa_shift_1pc`` (pending)
    * - R6
@@ -85,9 +86,10 @@ entry says otherwise.
      - The two-pole model gives 1.65 to 1.84 mV/fC for the real 1.5 ns
        pulse, not the 2.1 of an impulse.
      - degrades margin
-     - Gain is taken from the pulse bench at every corner. It is 1.61 to
-       1.70 mV/fC, lowest at ss_cold, and 1.491 mV/fC at the
-       ff_high_passives crossing (pending).
+     - Gain is taken from the pulse bench at every corner. It is 1.518 to
+       1.568 mV/fC on the extracted core, lowest at ss_cold, and was
+       1.491 mV/fC at the ff_high_passives crossing with estimated wire
+       loads (pending).
      - ``charge_gain`` at every corner; on the extracted core once drawn
    * - R8
      - Mirrored currents fall to about two thirds at ss_cold, which would
@@ -162,16 +164,16 @@ where a crossing is named.
      - A bias-gated lvt clamp from VDDA holds IN for any hit up to 60 pC,
        and a PMOS pull-up whose gate follows IN through a MIM capacitor
        drives OUT while Mn1 is cut off. The OUT-gated limiter is removed.
-       TOA and TOT now saturate together, and TOA at 60 pC is earlier than
-       at 50 fC at every corner.
-     - rows ``ladder_residual`` (5.6 to 8.3 ps) and ``ladder_fires``;
-       burst bench
+       TOA keeps falling with charge while TOT saturates, and TOA at 60 pC
+       is earlier than at 50 fC at every corner.
+     - rows ``ladder_residual`` (5.7 to 9.3 ps, and 11.0 ps at ss_cold on
+       the extracted core, pending) and ``ladder_fires``; burst bench
    * - F2
      - The switch overdrive fell under 0.25 V at ss_cold with ib 3 and at
        two crossings, and the rows were judged at ib 0 only.
      - degrades margin
      - The rows are judged at ib 0 and 3. The circuit is not mended yet:
-       0.210 V at ss_cold with ib 3, 0.172 V at fs cold.
+       0.205 V at ss_cold with ib 3, 0.172 V at fs cold (three attempts).
      - rows ``switch_*_overdrive`` on the dc bench (pending);
        ``make crossings``
    * - F3
@@ -183,7 +185,8 @@ where a crossing is named.
      - Only hysteresis code 3 was judged, with a minimum of 0.
      - a row that cannot fail
      - Every code is judged with ranges that tell them apart. Two supply
-       crossings miss code 3's range (pending).
+       crossings missed code 3's range, mended by longer hysteresis shares
+       (doc/attempts).
      - rows ``hysteresis_code0`` to ``hysteresis_code3``
    * - F5
      - The loop bench rebuilt the core by hand.
@@ -230,8 +233,10 @@ where a crossing is named.
    * - F11
      - The 200 kohm VBP filter took 4 to 6 us to settle FOL.
      - the 2 us start-up rows fail
-     - The VBP filter is 60 kohm, 0.2 us with the gates it feeds (0.34 us at
-       ib 3). FOL settles within 1.43 us after either fast ramp.
+     - The VBP line settles in 0.22 us with the gates it feeds (0.26 us at
+       ib 3), and the bias charges it from a 20 uA branch. FOL settles
+       within 1.93 us with estimated wire loads, but takes 2.22 us at ss_hot
+       on the extracted core (pending).
      - rows ``startup_10ns``, ``startup_1us``
    * - F12
      - A random sample reached a median largest charge of 37 pC, and the
@@ -250,7 +255,8 @@ where a crossing is named.
      - A loop bench built from schematic cells loses the wiring of the
        drawn core.
      - degrades margin of tia_phase_margin
-     - The loop bench reads whatever core netlist signoff supplies, the
-       extracted one once the core has its layout.
-     - loop bench, after the core is drawn
+     - The loop bench reads whatever core netlist signoff supplies, now the
+       extracted one, in which it finds Mn1's fingers in either diffusion
+       order. The margin is 69.9 to 72.7 degrees at 4.4 kohm.
+     - rows ``tia_phase_margin``, ``tia_stability`` on the extracted core
 

@@ -136,8 +136,8 @@ def split_mn1_gate(elements, gate="in", source="vss", new_gate=SPLIT_GATE):
     """Move the amplifier's input from gate onto new_gate, in place.
 
     The input is Mn1 and the coupling capacitor of the pull-up. Mn1 is every
-    nfet_01v8 (not lvt) with its gate on IN and its source on VSS whose
-    drain is the source of another nfet (the cascode). An extraction may
+    nfet_01v8 (not lvt) with its gate on IN, one diffusion on VSS and the
+    other on a diffusion of an nfet whose gate is not IN (the cascode). An extraction may
     give it as several fingers; each one is moved. The pull-up is a pfet
     whose drain is the cascode's drain (OUT) and whose gate is coupled to IN
     by a MIM capacitor; that capacitor's IN plate is moved too, because it
@@ -148,29 +148,36 @@ def split_mn1_gate(elements, gate="in", source="vss", new_gate=SPLIT_GATE):
         return element[2] == model or element[2].startswith(model + "_")
 
     nfets = [e for e in elements if is_model(e, MN1_MODEL) and len(e[1]) == 4]
-    nfet_sources = {e[1][2] for e in nfets}
+    cascode_diffusions = {net for e in nfets if e[1][1] != gate for net in (e[1][0], e[1][2])}
     moved = []
+    drains = set()
     for element in elements:
         nodes = element[1]
-        if element[2] != MN1_MODEL or len(nodes) != 4:
+        if element[2] != MN1_MODEL or len(nodes) != 4 or nodes[1] != gate:
             continue
-        drain, gate_net, source_net, _ = nodes
-        if gate_net == gate and source_net == source and drain in nfet_sources:
+        # an extraction lists a finger's diffusions in either order
+        diffusions = (nodes[0], nodes[2])
+        if source not in diffusions:
+            continue
+        drain = diffusions[1] if diffusions[0] == source else diffusions[0]
+        if drain in cascode_diffusions:
             nodes[1] = new_gate
             moved.append(element[0])
+            drains.add(drain)
     if not moved:
         raise NetlistError(f"no {MN1_MODEL} with its gate on {gate}, its source on {source} "
                            "and a cascode on its drain")
-    drains = {e[1][0] for e in elements if e[0] in moved}
     if len(drains) != 1:
         raise NetlistError(f"the devices taken for Mn1 ({', '.join(moved)}) have "
                            f"{len(drains)} drains, not one")
 
     # move the pull-up's coupling capacitor
     mn1_drain = drains.pop()
-    outputs = {e[1][0] for e in nfets if e[1][2] == mn1_drain and e[0] not in moved}
+    outputs = {e[1][0] if e[1][2] == mn1_drain else e[1][2]
+               for e in nfets if mn1_drain in (e[1][0], e[1][2]) and e[0] not in moved}
     pullup_gates = {e[1][1] for e in elements
-                    if is_model(e, PULLUP_MODEL) and len(e[1]) == 4 and e[1][0] in outputs}
+                    if is_model(e, PULLUP_MODEL) and len(e[1]) == 4
+                    and (e[1][0] in outputs or e[1][2] in outputs)}
     for element in elements:
         nodes = element[1]
         if not is_model(element, COUPLING_MODEL) or len(nodes) != 2:

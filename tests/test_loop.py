@@ -54,6 +54,18 @@ def test_split_moves_every_finger_of_an_extracted_core():
     assert nets["cxcore_c0"][0] == ["in", "vss"]
 
 
+def test_split_takes_fingers_and_the_pull_up_either_way_round():
+    print("an extracted core with Mn1's fingers and the pull-up in both diffusion orders")
+    elements = flat("loop_extracted_swapped.spice")
+    moved = loop.split_mn1_gate(elements)
+    assert sorted(moved) == ["xxcore_x0", "xxcore_x1", "xxcore_x4"]
+    nets = by_name(elements)
+    assert nets["xxcore_x1"][0] == ["vss", loop.SPLIT_GATE, "xcore_xtia_xamp_d1", "vss"]
+    assert nets["xxcore_x4"][0] == ["xcore_xtia_xamp_pu", loop.SPLIT_GATE]
+    assert nets["xxcore_x6"][0] == ["in", "vdda"]
+    assert nets["xxcore_x7"][0] == ["out", "in", "vss"]
+
+
 def test_split_fails_without_an_input_device():
     print("a core whose input device has its source off VSS")
     with pytest.raises(NetlistError, match="no sky130_fd_pr__nfet_01v8"):

@@ -26,3 +26,42 @@ its gate returns to rest within 5 ns. Figure: -175.6 ps at tt and
 no longer firing exactly once, and output noise up from 0.565 to 0.678 mV
 at tt (``signoff sim`` of the burst and noise benches on a scratch copy,
 2026-12-22, schematic). Not kept.
+
+Diagnosis
+---------
+
+A scratch copy with an ideal 50 pF from the filtered VBP line to VDDA read
++6.1 ps at ss_hot and +0.4 ps at tt (``signoff sim`` of the burst bench,
+2026-12-22, schematic), so the VBP line's kick is nearly the whole shift.
+
+Attempt 2: cascode on the I2 sources
+------------------------------------
+
+What changed: a 600 um PMOS cascode, gated from the filtered VBPC line, went
+between the I2 sources and Mn1's drain, so that the drain's swing no longer
+reaches the sources' gates. Figure: -23.9 to -38.5 ps over the four corners
+(``signoff sim`` of the burst bench on a scratch copy, 2026-12-22,
+schematic). The kick moved to the VBPC line and other paths. Not kept.
+
+Attempt 3: more capacitance on the VBP line
+-------------------------------------------
+
+What changed: the filtered VBP line carries ten 1 pF MOS capacitors instead
+of one, and its resistor went from 60 to 18 kohm to keep its time constant
+near 0.22 us. With a 10 uA VBP diode the line had to be slewed by 10 uA at
+power-up, and FOL settled only after 2.36 us at ss_cold; a scratch copy with
+a 20 uA diode branch settled within 1.62 us. Figure on that copy: -8.9 to
++1.1 ps over the four corners (``signoff sim`` of the burst and startup
+benches, 2026-12-22, schematic). Kept.
+
+Standing figure after the bias change
+-------------------------------------
+
+The bias now takes VBP from the beta multiplier's own 20 uA branch (see
+``baseline_spread.rst``), which serves the start-up too, but a kick on the
+core's VBP line now reaches the multiplier through the 18 kohm resistor.
+With that bias and the pull-up at 60 uA the shift is -9.9 to -17.7 ps over
+the four corners, with start-up after a 10 ns ramp at 1.05 to 1.93 us
+(``signoff sim`` of the burst and startup benches, 2026-12-22, schematic).
+The row is met with 2.3 ps to spare. A 27 kohm resistor brought the shift
+to -6.9 to -16.2 ps but start-up to 2.62 us at ss_cold, so it was not kept.

@@ -23,3 +23,33 @@ schematic). The lvt threshold rises at short lengths. A scratch deck of
 single devices at ss_cold, 0.8 V source, 1.62 V gate gave 0.703 V at
 L = 0.15 um, 0.592 V at 0.5 um, 0.556 V at 1 um and 0.528 V at 2 um. Not
 kept.
+
+Attempt 2: longer switches
+--------------------------
+
+What changed: the three switches went to L = 1 um with twice their width,
+so their on-resistance stays about where it was. Figure: 0.250 V for the
+RF0 switch and 0.247 V for Cf2's at ss_cold with ib = 3, and 0.293 V with
+ib = 0 (``signoff sim`` of the dc bench on a scratch copy, 2026-12-22,
+schematic). The gain of about 37 mV is a third of what the fs crossing
+needs, and the gate area on IN grows fourfold. Not kept.
+
+Attempt 3: Mn1 at half its current density
+------------------------------------------
+
+What changed: Mn1 went to 160 um and the multiplier's unit device and its
+copies to twice their width, so Mn1 keeps the unit's density, now halved.
+Figure: IN fell by 45 mV at ss_cold, and the overdrive rose to 0.267 V with
+ib = 3, but FOL fell to 0.159 V at ss_cold, close to the 0.15 V that the
+follower sink needs, the bias current fell by 15% for the same resistor,
+and gm1 Rf moved from 34.5 (ss_cold) to 38.8 (tt) (``signoff sim`` of the
+dc bench on a scratch copy, 2026-12-22, schematic). Not kept alone.
+
+Analysis
+--------
+
+The crossings need about 80 mV more at ib = 3. Attempts 2 and 3 together
+give about that, but only with a follower that shifts less, so that FOL
+keeps its sink in saturation, and with the multiplier's resistor set again
+for 10 uA. The unit device's size is also what sets most of the baseline
+spread, so the two are to be settled together.

@@ -30,9 +30,10 @@ The technique that sets the design apart is in the bias block: Mn1's
 current comes from a beta multiplier built on the same res_high_po as the
 feedback resistor, with a unit device at Mn1's length and current density.
 Mn1's gm then follows that resistor, so the loop gain gm1·Rf is a ratio of
-resistors and stays between 32.9 and 35.0 at the four corners (dc bench of
+resistors and stays between 34.1 and 35.4 at the four corners (dc bench of
 the run below, `doc/porting.rst`), while the phase margin at 4.4 kohm
-stays between 72.9 and 74.7 degrees (loop bench of the same run).
+stays between 69.9 and 72.7 degrees (loop bench of the same run, on the
+extracted core).
 
 ## Large hits
 
@@ -43,97 +44,119 @@ its gate 0.15 V above a copy of Mn1's rest VGS, carries the hit's current
 from the supply once IN has fallen about 0.3 V. A PMOS pull-up at OUT, whose
 gate follows IN through a 150 fF MIM capacitor, drives OUT up while Mn1 is
 cut off, so OUT no longer slews on I1 against Cf. TOA then keeps falling
-with charge and TOT saturates at 12 to 22 ns at 60 pC, depending on the
-corner (model bench of the run below).
+with charge and TOT saturates at 11.9 to 22.1 ns at 60 pC, depending on
+the corner (model bench of the run below).
 
 ## Results
 
 Every figure below comes from `signoff run signoff/frontend.toml`
-(signoff 1.6c), run on 2026-12-22 on the schematic netlists of every block,
-with estimated wire loads on the key nets. Nothing is drawn or extracted
-yet, so the rows that the specification judges on the extracted core are
-met on the schematic only. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C). Settings are the
-defaults (Rf 5.7 kohm, lowest I2, hysteresis code 1) unless a row says
-otherwise.
+(signoff 1.6c), run on 2026-12-22. The core (TIA, follower, Cinj and the
+bias-line filters) is drawn by `layout/core.py` and simulated as Magic
+extracts it, with its capacitance. The bias, threshold filter and
+discriminator are simulated from their schematics with estimated wire
+loads, which is why signoff labels every row "schematic". Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold
+(1.98 V, -30 C). Settings are the defaults (Rf 5.7 kohm, lowest I2,
+hysteresis code 1) unless a row says otherwise.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.699 | 1.607 (ss_cold) | schematic | met |
-| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.614 | 0.614 (tt) | schematic; extracted core required | met on the schematic |
-| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 33.2 | 36.5 (ss_hot) | schematic; extracted core required | met on the schematic |
-| tia_phase_margin at 4.4 kohm | at least 55 deg | 74.2 | 72.9 (ss_cold) | schematic | met |
-| function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | schematic | met |
-| function_typical | 1 | 1 | | schematic | met |
-| function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | schematic | met |
-| tia_stability, every Rf and I2 code | at least 45 deg | 72.6 | 71.5 (ss_hot) | schematic | met |
-| startup, 10 us ramp | at most 10 us | 0 | 0 (every corner) | schematic | met |
-| power | at most 3.5 mW (tt) | 2.193 | | schematic | met |
-| threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.045 | 0.045 (tt) | schematic | met |
+| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.568 | 1.518 (ss_cold) | extracted core | met |
+| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.551 | 0.553 (ss_hot) | extracted core | met |
+| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 33.1 | 37.3 (ss_hot) | extracted core, schematic discriminator | met |
+| tia_phase_margin at 4.4 kohm | at least 55 deg | 71.6 | 69.9 (ss_cold) | extracted core | met |
+| function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | extracted core | met |
+| function_typical | 1 | 1 | | extracted core | met |
+| function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | extracted core | met |
+| tia_stability, every Rf and I2 code | at least 45 deg | 70.7 | 68.4 (ss_hot) | extracted core | met |
+| startup, 10 us ramp | at most 10 us | 0 | 0.07 (ss_cold) | extracted core | met |
+| power | at most 3.5 mW (tt) | 2.169 | | extracted core | met |
+| threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.048 | 0.048 (tt) | schematic | met |
 | time_walk_residual | at most 10 ps | | | model | not built (pending) |
 | model_agreement | at most 15 % | | | model | not built (pending) |
-| le_jitter_6fc (stretch) | at most 100 ps | 68.5 | 77.9 (ss_hot) | schematic | met |
-| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 30.7 | 33.2 (ss_hot) | schematic | missed, gates nothing |
+| le_jitter_6fc (stretch) | at most 100 ps | 70.2 | 81.6 (ss_hot) | extracted core | met |
+| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 31.1 | 34.4 (ss_hot) | extracted core | missed, gates nothing |
+
+The drawn core is signed off on its own by `signoff run signoff/core.toml`
+(same day): zero DRC errors in KLayout's and Magic's decks, an LVS match,
+and an output noise at FOL of 0.47 to 0.56 mV over the four corners for
+the core alone with 3.4 pF at IN. It is 110.4 by 146.1 um (16,131 um2), and
+`make layout` draws it into `build/gds/core.gds` and renders
+`doc/core_layout.png`.
+
+![Layout of the core](doc/core_layout.png)
 
 The configuration also holds rows of the project's own, which answer the
-design review (`doc/design_review.rst`). Their figures, from the same run:
+design review (`doc/design_review.rst`). Their figures, from the same run
+of the front end:
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 8.30 ps (ss_cold) | met |
+| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 11.0 ps (ss_cold); 5.7 to 9.3 ps elsewhere | missed (pending) |
 | ladder_fires, every ladder hit from 6 fC to 60 pC | 1 | 1 (every corner) | met |
-| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.069 mV (ff_cold) | met |
-| burst_toa_shift_0p2pc | -20 to 20 ps | -6.6 ps (ss_hot) | met |
-| burst_toa_shift_1pc | -20 to 20 ps | -52.8 ps (ss_hot) | missed (pending) |
-| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.30 % (code 3, ff_cold) | met |
-| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 | at least 0.25 V | 0.210 V (Cf2, ss_cold, ib 3) | missed (pending) |
-| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 1.43 us (10 ns ramp, ss_hot) | met |
-| bias_current_startup | 30 to 100 uA | 42.9 uA (ss_cold) | met |
-| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.304 to 0.472 mA | met |
-| supply current of each bench | 0.5 to 2.5 mA | 0.819 to 1.369 mA | met |
-| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.196 V (ss_cold) | met |
-| tail_margin, tail_margin_ib3 | at least 50 mV | 349 mV (ss_cold, ib 3) | met |
+| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.137 mV (ff_cold) | met |
+| burst_toa_shift_0p2pc | -20 to 20 ps | -18.9 ps (ss_hot) | met |
+| burst_toa_shift_1pc | -20 to 20 ps | -58.8 ps (ss_hot) | missed (pending) |
+| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.31 % (code 3, ff_cold) | met |
+| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 (dc bench, schematic cells) | at least 0.25 V | 0.205 V (Cf2, ss_cold, ib 3) | missed (pending) |
+| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 2.22 us (10 ns ramp, ss_hot) | missed (pending) |
+| bias_current_startup | 30 to 100 uA | 48.6 to 73.9 uA | met |
+| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.321 to 0.485 mA | met |
+| supply current of each bench | 0.5 to 2.5 mA | 0.809 to 1.415 mA | met |
+| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.201 V (ss_cold) | met |
+| tail_margin, tail_margin_ib3 | at least 50 mV | 195 mV (ss_cold, ib 3) | met |
 | function_ib3 | 1 | 1 (every corner) | met |
-| hysteresis_code0 | at most 0.15 mV | 0.075 mV (ss_cold) | met |
-| hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.26 to 0.56 mV | met |
-| hysteresis_code3 | 0.5 to 1 mV | 0.61 to 0.85 mV | met |
-| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 11.7 mV | missed (pending) |
+| hysteresis_code0 | at most 0.15 mV | 0.068 mV (ss_cold) | met |
+| hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.21 to 0.55 mV | met |
+| hysteresis_code3 | 0.5 to 1 mV | 0.60 to 0.81 mV | met |
+| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 3.9 mV | met |
+
+Three rows that were met with the estimated wire loads are missed on the
+extracted core: the extracted OUT, IN and D1 carry 99, 283 and 136 fF
+against the estimated 15, 30 and 5 fF. They are on the pending list with
+their figures.
 
 The jitter rows are estimates, the integrated output noise divided by the
 slope at the threshold, as the specification defines them. The signoff
 report of a run (`spec/table.md` and `spec/values.csv` in its folder) holds
 every figure at every corner. `make crossings` runs the pulse, dc, loop and
 startup benches at eight crossings outside CI and writes
-`doc/crossings.rst`, misses included.
+`doc/crossings.rst`, misses included. The page in the repository comes from
+a run before the last circuit changes and before the core was drawn, as it
+says and as `signoff/pending` lists.
 
 ## Sign-off and status
 
 The project needs the `signoff` command, which runs every bench at every
 corner and holds each figure to its limit. Only a run that ends in
-SIGNOFF PASS is signed off. The front end currently ends in SIGNOFF OPEN,
-which means that everything that fails is on the list of open items,
-`signoff/pending`. That list holds the model's two rows, the own rows
-missed above with their attempts in `doc/attempts/`, the misses of the
-crossings, the missed stretch row, and every part not built yet: the drawn
-and extracted core, the Python model, the DAC, the datasheet and the
-planted faults of the layout and the model. The planted start-up fault
-(`tests/faults/startup_disabled.patch`) must fail the startup row in every
-run.
+SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. The
+front end ends in SIGNOFF OPEN, which means that everything that fails is
+on the list of open items, `signoff/pending`. That list holds the model's
+two rows, the own rows missed above with their attempts in `doc/attempts/`,
+the misses of the crossings, the missed stretch row, and every part not
+built yet: the Python model, the DAC, the datasheet and the model's planted
+fault. The planted start-up fault (`tests/faults/startup_disabled.patch`)
+must fail the startup row, and the planted layout fault
+(`tests/faults/layout_switch_well_vss.patch`, the switches' p-well tapped to
+VSS) must fail LVS, in every run.
 
 ## Getting started
 
 You need GNU make, ngspice 45, Python 3.11 with `venv`, the SKY130 PDK under
-`$PDK_ROOT` and `signoff` on the PATH. Two commands do all the set-up:
+`$PDK_ROOT` and `signoff` on the PATH. The Python environment takes numpy,
+scipy, pytest and klayout from PyPI. Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the pulse bench at tt and prints firing, charge gain and TOT (about one minute) |
-| `make check` | runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
+| `make check` | draws the core, runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
+| `make layout` | draws the core into `build/gds/core.gds` and renders `doc/core_layout.png` |
 | `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about five minutes on four cores |
 
 `.ci/run` installs what is missing (make, ngspice, python3-venv), builds the
 Python environment under `build/venv` and calls `make check` with an empty
-HOME. A whole run takes about three minutes on eight cores.
+HOME. A whole run takes about 25 minutes on eight cores, most of it in the
+benches that simulate the extracted core.
 
 ## Ports
 
@@ -157,11 +180,11 @@ the supply.
 |---|---|---|---|---|---|
 | Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
 | I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
-| Hysteresis (HYS1 HYS0) | -0.003 to 0.075 mV | 0.26 to 0.30 mV | 0.42 to 0.56 mV | 0.61 to 0.85 mV | 1 |
+| Hysteresis (HYS1 HYS0) | -0.008 to 0.068 mV | 0.21 to 0.31 mV | 0.38 to 0.55 mV | 0.60 to 0.81 mV | 1 |
 
-Mn1 also carries the large-hit pull-up's rest current of about 50 uA, so
-its current is 0.443 mA at code 0 and 0.834 mA at code 3 (tt). The
-hysteresis ranges span the four corners. Both come from the run above.
+Mn1 also carries the large-hit pull-up's rest current of about 60 uA, so
+its current is 0.453 mA at code 0 (tt). The hysteresis ranges span the four
+corners. Both come from the run above.
 
 ## Files
 
@@ -173,4 +196,5 @@ hysteresis ranges span the four corners. Both come from the run above.
 | `tests/` | pytest cases of the measurement code, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
 | `crossings/` | the configuration of the crossings, the generator of `doc/crossings.rst` and its tests |
-| `doc/` | design review, porting note, design notes, crossings, attempts at missed limits |
+| `layout/` | the klayout.db script that draws the core, and the script that renders it |
+| `doc/` | design review, porting note, design notes, crossings, attempts at missed limits, the layout picture |
