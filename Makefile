@@ -47,7 +47,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
-crossings: $(VENV)/done
+crossings: $(VENV)/done $(GDS)
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	date -u '+%Y-%m-%d %H:%M:%S' > $(CROSSINGS_OUT)/started

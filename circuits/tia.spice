@@ -52,7 +52,7 @@ XR0 OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=41.34 $ 20 kohm at tt with its
 
 * switched branches
 * The switches are lvt in an isolated p-well tied to IN (deep n-well to VDDA), so they see no body effect.
-* Their overdrive at ss_cold is 0.26 V at IB code 0 and 0.21 V at code 3, where IN rests highest.
+* Their overdrive at ss_cold is 0.25 V at IB code 0 and 0.21 V at code 3, where IN rests highest.
 XR1 OUT N0 VSS sky130_fd_pr__res_high_po w=0.69 l=41.79 $ 20 kohm branch with its switch
 XMs0 N0 RF0 IN IN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ under 2% of its branch at ss_cold
 XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.28 $ 7.97 kohm branch with its switch
@@ -60,7 +60,7 @@ XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=
 
 * feedback capacitors
 * Cf is 188 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
-* and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, which keeps its margin at ss_hot.
+* and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, whose margin is smallest at ss_cold.
 XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ 188 fF, 4% under the first cut so the gain holds at ff with high passives
 XCf2 OUT N2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 kohm puts its pole above 3 GHz
