@@ -3,7 +3,12 @@ Design notes
 
 Each failure met while the front end was designed, with its cause and the
 fix. Runs named ``signoff sim`` used ``signoff/frontend.toml`` or a scratch
-copy of it at the corner given.
+copy of it at the corner given. The figures of the entries on large hits,
+the pull-up, the Rf branches, the VBP line, the loop and dc benches and the
+extraction come from ``signoff sim`` runs of scratch copies of the circuits
+on 2026-12-22 (schematic, with estimated wire loads), unless an entry names
+another run; the extracted capacitances are read from the extracted core's
+netlist of that day.
 
 Bias
 ----
