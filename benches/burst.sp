@@ -75,7 +75,11 @@ foreach position 1 2 3 4
   alter @i.xsensor.isignal[pwl] = [ 0 0 10n 0 10.5n $peak 11.5n 0 ]
   tran 10p $ends[$position]
   meas tran out_fall when v(out)=$mid fall=last
-  let follow = out_fall + 25n
+
+  * start the 6 fC hit on the 10 ps grid of the record
+  * With its start at an arbitrary time, ngspice stopped at that corner ("Timestep too small") after the
+  * 1 pC hit at ss_hot. The 10 ps or less that this adds is within the 50 ps placement the post accepts.
+  let follow = 10p * ceil(out_fall / 10p) + 25n
   let follow_peak = follow + 0.5n
   let follow_end = follow + 1.5n
   let record_end = follow + 40n

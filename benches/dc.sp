@@ -67,9 +67,9 @@ alter v.xvth.vlevel dc = $&threshold
 
 * print Mn1's operating point and the margins
 op
-let mn1_vth_v = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[vth]
-let gm1_ms = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[gm] * 1k
-let gm_over_id = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[gm] / @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id]
+let mn1_vth_v = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let gm1_ms = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1k
+let gm_over_id = @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] / @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let in_v = v(in)
 let out_v = v(xfe.xcore.out)
 let mn1_vds_v = v(xfe.xcore.xtia.xamp.d1)
@@ -102,11 +102,11 @@ echo "gm1_rf = $&gm1_rf"
 alter itest dc = 0
 
 * take the idle currents from a short transient
-save i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id]
+save i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20p 10n
 meas tran idda_a avg i(v.xvdda.vsource) from=5n to=10n
 meas tran iddd_a avg i(v.xvddd.vsource) from=5n to=10n
-meas tran imn1_a avg @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8[id] from=5n to=10n
+meas tran imn1_a avg @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=5n to=10n
 let idd_ma = -(idda_a + iddd_a) * 1k
 let imn1_ma = imn1_a * 1k
 echo "idd_ma = $&idd_ma"

@@ -44,6 +44,9 @@ let idd_ua = idd_ua + abs(@m.xfe.xbias.xp3.msky130_fd_pr__pfet_01v8[id])
 let idd_ua = idd_ua + abs(@m.xfe.xbias.xp4.msky130_fd_pr__pfet_01v8[id])
 let idd_ua = idd_ua + abs(@m.xfe.xbias.xp5.msky130_fd_pr__pfet_01v8[id])
 let idd_ua = idd_ua + abs(@m.xfe.xbias.xp8.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp10.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xp11.msky130_fd_pr__pfet_01v8[id])
+let idd_ua = idd_ua + abs(@m.xfe.xbias.xs5.msky130_fd_pr__pfet_01v8[id])
 let idd_ua = idd_ua * 1e6
 echo "idd_ua = $&idd_ua"
 

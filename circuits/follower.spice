@@ -3,7 +3,7 @@
 
 * lvt follower
 * The body is tied to FOL, so the device sits in an isolated p-well (deep n-well to VDDA) and has no body effect.
-XMF VDDA OUT FOL FOL sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ wide and short for low VGS, FOL at 0.19 V at ss_cold
+XMF VDDA OUT FOL FOL sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ wide and short for low VGS, so FOL keeps 0.15 V above VSS with an lvt Mn1
 
 * sink, 15 VBN units at IB code 0
 XMS FOL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 0.15 mA at tt

@@ -3,9 +3,10 @@
 .subckt tia_amp VDDA VSS G OUT IB1 IB0 VBP VBPC VBNC VBPU
 
 * input device
-* Mn1 runs at the bias multiplier's current density (5 uA/um) and length, so gm1 follows the multiplier's
+* Mn1 runs at the bias multiplier's current density (6.7 uA/um) and length, so gm1 follows the multiplier's
 * res_high_po and the loop gain gm1*Rf is a ratio of two resistors of the same kind (constant-gm bias).
-XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 0.4 mA of I1 and I2 at the unit density
+* It is lvt so that IN, where the Rf switches sit, rests about 70 mV lower than with a regular device.
+XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 0.4 mA of I1 and I2 at the unit density, L 0.25 where lvt's threshold is near its lowest
 
 * NMOS cascode
 XMnc OUT VBNC D1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ I1 at the unit density that VBNC is set for
@@ -39,7 +40,8 @@ XMb VDDA D1 OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 
 
 * pull-up for large hits
 * Its gate follows IN through XCpu, so a hit that cuts Mn1 off turns it on and OUT no longer waits for I1
-* to slew against Cf. At rest it adds about 60 uA to I1.
+* to slew against Cf. At rest it adds about 150 uA to I1, which keeps TOT growing smoothly from 50 fC
+* to 1 pC and the ladder residual at ss_cold under 8 ps.
 XMpu OUT PU VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ L 0.25 keeps its DIBL, and with it the gain at ff_cold, in check
 XRpu VBPU PU VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 40 ns with XCpu
 XCpu PU G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, 0.85 of IN's step reaches the gate
@@ -52,18 +54,20 @@ XR0 OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=41.34 $ 20 kohm at tt with its
 
 * switched branches
 * The switches are lvt in an isolated p-well tied to IN (deep n-well to VDDA), so they see no body effect.
-* Their overdrive at ss_cold is 0.25 V at IB code 0 and 0.21 V at code 3, where IN rests highest.
+* Their overdrive is lowest at fs and 1.62 V, cold, with IB code 3, where IN rests highest. Lengths above
+* 0.5 um lower the lvt threshold, at the cost of gate capacitance on IN while the switch is on.
 XR1 OUT N0 VSS sky130_fd_pr__res_high_po w=0.69 l=41.79 $ 20 kohm branch with its switch
-XMs0 N0 RF0 IN IN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ under 2% of its branch at ss_cold
+XMs0 N0 RF0 IN IN sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ under 2% of its branch at ss_cold, L 0.6 for 12 mV of threshold
 XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.28 $ 7.97 kohm branch with its switch
-XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 2% of its branch at ss_cold
+XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ under 2% of its branch at ss_cold, L 0.6 as XMs0
 
 * feedback capacitors
-* Cf is 188 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
-* and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, whose margin is smallest at ss_cold.
-XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ 188 fF, 4% under the first cut so the gain holds at ff with high passives
+* Cf is 160 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
+* and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, whose margin is smallest at ss_cold
+* and at ff with high passives.
+XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57 $ 160 fF, the charge gain's margin on the extracted core
 XCf2 OUT N2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
-XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 kohm puts its pole above 3 GHz
+XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ L 1 for 37 mV of threshold, its gate area is small
 
 * connect Cf2 while RF1 is low
 XMi1 RF1B RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

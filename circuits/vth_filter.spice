@@ -2,8 +2,10 @@
 .subckt vth_filter VTH VREF VSS
 
 * series resistor, about 100 kohm
-Xr VTH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 200 ns with 2 pF, far below any hit rate
+Xr VTH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.6 us with 6 pF, far below any hit rate
 
-* filter capacitor, about 2 pF
-Xc VREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ kT/C of 2 pF is 45 uV rms
+* filter capacitor, about 6 pF
+* The discriminator's input pair kicks VREF through its gate while a large hit switches it, and what the
+* resistor lets through during the hit is left on VREF afterwards. It falls as 1/(RC * C).
+Xc VREF VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, so VREF is 0.02 mV off 25 ns after a 1 pC hit
 .ends vth_filter

@@ -8,7 +8,13 @@ the pull-up, the Rf branches, the VBP line, the loop and dc benches and the
 extraction come from ``signoff sim`` runs of scratch copies of the circuits
 on 2026-12-22 (schematic, with estimated wire loads), unless an entry names
 another run; the extracted capacitances are read from the extracted core's
-netlist of that day.
+netlist of that day. The entries on the start-up device with an lvt
+multiplier, the switch overdrive, the ladder residual with an lvt Mn1, the
+longer follower, the rows lost on extraction, the bias held dead, the TOA
+shift on the extracted core, the burst bench at ss_hot, the bias current
+and the baseline spread came after the core was drawn. Their figures come from ``signoff sim`` runs of scratch
+copies on the schematic without wire loads or on the extracted core, as
+each entry or its file in doc/attempts/ says.
 
 Bias
 ----
@@ -40,6 +46,12 @@ A dead start-up could pass
    An 8 us observation window gave a start-up that never started a settle
    time of 8 us, under the 10 us limit. Each ramp is now followed by 15 us,
    and a reference more than 10% from its target reads that full length.
+
+Start-up device left on with an lvt multiplier
+   Once the multiplier's pair became lvt, NG sat about 0.1 V lower, and the
+   regular XS2 no longer pulled START down at ff_cold. XS1 stayed partly on
+   and raised Mn1's current by 29%. XS2 is lvt now, like the device whose
+   VGS drives it.
 
 TIA
 ---
@@ -130,12 +142,34 @@ Charge gain under 1.5 mV/fC with ff transistors and high passives
    raised from about 50 to 60 uA to win back the large-hit residual that a
    smaller Cf costs.
 
+Switch overdrive short by 80 mV
+   IN rests at Mn1's VGS, and the Rf and Cf2 switches had 0.172 V of
+   overdrive at fs, 1.62 V, -30 C with ib 3. Mn1 and its copies in the bias
+   are lvt at L = 0.25 um now, the switches are longer, and the follower is
+   wider to keep FOL above its sink's 0.15 V. doc/attempts/switch_overdrive.rst
+   gives the four attempts and their figures.
+
+Ladder residual over 10 ps at ss_cold with an lvt Mn1
+   With the lvt Mn1 the residual at ss_cold was 11.6 ps on the schematic
+   without wire loads. Most
+   of it came from 100 fC to 1 pC, where TOT grew slowly while TOA still
+   fell. A larger pull-up coupling capacitor, a stronger lift device and a
+   higher clamp gate changed little. More rest current in the pull-up
+   (150 uA instead of 60 uA) keeps TOT growing through that range and gave
+   7.7 ps. doc/attempts/ladder_residual.rst lists the attempts.
+
 Follower
 --------
 
 Sink in triode at ss_cold
    A follower of W 40 um left FOL near 0.13 V at ss_cold. It is 160 um wide
    now, which puts FOL at 0.19 V there.
+
+Longer follower lost FOL at ff
+   A follower at L = 0.35 um gave back 35 mV of FOL at ss but cost 62 mV at
+   ff_cold, because the short device's threshold falls with its 1.5 V of
+   drain voltage and the longer one's does not. It stays at L = 0.15 um and
+   is twice as wide.
 
 Benches
 -------
@@ -205,5 +239,42 @@ Rows lost on extraction
    The extracted core carries 99 fF on OUT, 283 fF on IN and 136 fF on D1,
    against 15, 30 and 5 fF of estimated wire load. The charge gain fell by
    about 10%, and the ladder residual at ss_cold, the TOA shift after a
-   1 pC hit and the start-up after a 10 ns ramp now miss. They are open.
+   1 pC hit and the start-up after a 10 ns ramp missed. The core was
+   redrawn with source and drain columns in local interconnect where they
+   carry little current, no shields beside IN, a p-well fitted to each
+   device of the input pocket and the capacitors next to it. IN, D1 and
+   OUT now carry 183, 87 and 80 fF (extracted netlist of the redrawn core,
+   2026-12-22). The start-up and the TOA shift have entries of their own.
+
+Bias held dead after a fast ramp
+   During a 10 ns ramp the 10 pF VBP line rose with VDDA, and START, whose
+   weak pull-up fought XS2, stayed at a few hundred millivolts. XS1 drained
+   the line so slowly that the multiplier idled for up to a microsecond,
+   and VBNF, which starts at VSS, then took its own filter time to arrive.
+   XS5 now helps pull START up, and XSN lifts VBNF from VDDA while VBPC
+   shows the bias dead. doc/attempts/startup_10ns.rst gives the figures.
+
+TOA shift after a 1 pC hit on the extracted core
+   Holding one line at a time in a copy of the extracted netlist showed
+   the filtered VBP line, VBNF, the pull-up's gate and VREF each leaving a
+   few picoseconds. What a filter keeps after a hit falls as 1/(RC * C),
+   so VREF's capacitor went from 2 to 6 pF and VBNF's filter to half the
+   resistance with twice the capacitance. doc/attempts/burst_toa_shift.rst
+   gives the figures.
+
+Burst bench stopped at ss_hot
+   With the 6 fC hit starting at an arbitrary time after the 1 pC hit,
+   ngspice stopped with "Timestep too small" at ss_hot. The hit now starts
+   on the 10 ps grid of the record.
+
+Bias current counted over part of the cell
+   The startup bench summed the supply current of eight of the bias cell's
+   devices on VDDA and left out the clamp and pull-up references and the
+   new start-up pull-up. Every device whose source is on VDDA is summed
+   now.
+
+Baseline spread over its row with an lvt multiplier
+   The lvt multiplier at Mn1's length and density has half the gate area of
+   the regular one, and the baseline spread rose from 3.9 to 7.2 mV.
+   doc/attempts/baseline_spread.rst gives two more attempts. It is open.
 

@@ -25,8 +25,8 @@ other blocks as schematics, unless the entry says otherwise.
        opens and the noise and the 4.4 kohm phase margin are lost.
      - blocks output_noise and tia_phase_margin
      - The Rf and Cf2 switches are nfet_01v8_lvt in an isolated p-well tied
-       to IN. Their lowest overdrive is 0.256 V at ss_cold with ib 0 and
-       0.210 V with ib 3 (see F2).
+       to IN. With an lvt Mn1 their lowest overdrive is 0.354 V at ss_cold
+       with ib 0 and 0.293 V with ib 3 (see F2).
      - pulse bench: DC transimpedance of every code (rows ``rf_code0`` to
        ``rf_code3``, within 10% of the code's nominal value with the kit
        resistor of the corner); dc bench: each switch's overdrive (rows
@@ -68,10 +68,11 @@ other blocks as schematics, unless the entry says otherwise.
      - A large hit kicks VREF through the pair's gate capacitance, and the
        200 ns filter keeps most of it when the next small hit arrives.
      - degrades margin
-     - Budget of 0.2 mV 25 ns after a 1 pC hit. The kick is 0.096 to
-       0.137 mV. The following 6 fC hit moves by -40.5 to -58.8 ps, from
-       the FOL baseline rather than VREF; with the estimated wire loads the
-       10 pF VBP filter had brought it to -9.9 to -17.7 ps (doc/attempts).
+     - Budget of 0.2 mV 25 ns after a 1 pC hit. With 6 pF on VREF the kick
+       is 0.014 to 0.019 mV. The following 6 fC hit moves by -0.4 to
+       -20.3 ps over the corners, 0.3 ps outside the row at ff_cold, from
+       what the filtered VBP, VBN and VREF lines keep after the hit
+       (doc/attempts/burst_toa_shift.rst).
      - burst bench: rows ``burst_vref_kick`` (met) and
        ``burst_toa_shift_1pc`` (pending)
    * - R6
@@ -86,10 +87,9 @@ other blocks as schematics, unless the entry says otherwise.
      - The two-pole model gives 1.65 to 1.84 mV/fC for the real 1.5 ns
        pulse, not the 2.1 of an impulse.
      - degrades margin
-     - Gain is taken from the pulse bench at every corner. It is 1.518 to
-       1.568 mV/fC on the extracted core, lowest at ss_cold, and was
-       1.491 mV/fC at the ff_high_passives crossing with estimated wire
-       loads (pending).
+     - Gain is taken from the pulse bench at every corner. It is 1.570 to
+       1.641 mV/fC on the extracted core, lowest at ff_cold; the crossings
+       are in doc/crossings.rst.
      - ``charge_gain`` at every corner; on the extracted core once drawn
    * - R8
      - Mirrored currents fall to about two thirds at ss_cold, which would
@@ -166,16 +166,18 @@ where a crossing is named.
        drives OUT while Mn1 is cut off. The OUT-gated limiter is removed.
        TOA keeps falling with charge while TOT saturates, and TOA at 60 pC
        is earlier than at 50 fC at every corner.
-     - rows ``ladder_residual`` (5.7 to 9.3 ps, and 11.0 ps at ss_cold on
-       the extracted core, pending) and ``ladder_fires``; burst bench
+     - rows ``ladder_residual`` (3.6 to 9.4 ps on the extracted core) and
+       ``ladder_fires``; burst bench
    * - F2
      - The switch overdrive fell under 0.25 V at ss_cold with ib 3 and at
        two crossings, and the rows were judged at ib 0 only.
      - degrades margin
-     - The rows are judged at ib 0 and 3. The circuit is not mended yet:
-       0.205 V at ss_cold with ib 3, 0.172 V at fs cold (three attempts).
-     - rows ``switch_*_overdrive`` on the dc bench (pending);
-       ``make crossings``
+     - The rows are judged at ib 0 and 3. Mn1 and the bias multiplier are
+       lvt at L = 0.25 um, which lowers IN by about 70 mV, the switches are
+       longer and the follower wider. The lowest overdrive is 0.293 V at
+       ss_cold with ib 3 (doc/attempts/switch_overdrive.rst). The cost is a
+       baseline spread of 7.2 mV, over its 5 mV row (pending).
+     - rows ``switch_*_overdrive`` on the dc bench; ``make crossings``
    * - F3
      - With Cf at 196 fF the planned Cf2 fault could not fail any row.
      - a fault that cannot be caught
@@ -234,9 +236,10 @@ where a crossing is named.
      - The 200 kohm VBP filter took 4 to 6 us to settle FOL.
      - the 2 us start-up rows fail
      - The VBP line settles in 0.22 us with the gates it feeds (0.26 us at
-       ib 3), and the bias charges it from a 20 uA branch. FOL settles
-       within 1.93 us with estimated wire loads, but takes 2.22 us at ss_hot
-       on the extracted core (pending).
+       ib 3), and the bias charges it from a 20 uA branch. A second
+       start-up pull-up and a lift on VBNF while the bias is dead bring FOL
+       within 1 mV in 1.03 to 1.66 us on the extracted core
+       (doc/attempts/startup_10ns.rst).
      - rows ``startup_10ns``, ``startup_1us``
    * - F12
      - A random sample reached a median largest charge of 37 pC, and the
@@ -257,6 +260,6 @@ where a crossing is named.
      - degrades margin of tia_phase_margin
      - The loop bench reads whatever core netlist signoff supplies, now the
        extracted one, in which it finds Mn1's fingers in either diffusion
-       order. The margin is 69.9 to 72.7 degrees at 4.4 kohm.
+       order. The margin is 71.3 to 78.0 degrees at 4.4 kohm.
      - rows ``tia_phase_margin``, ``tia_stability`` on the extracted core
 

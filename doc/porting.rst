@@ -16,51 +16,56 @@ Headroom
 --------
 
 SKY130's thresholds are higher than those of a 65 nm process, and the supply
-can fall to 1.62 V. Mn1's threshold is 0.643 V at tt and 0.710 V at ss_cold.
+can fall to 1.62 V. Mn1 is therefore an nfet_01v8_lvt at L = 0.25 um, where
+the lvt threshold is near its lowest. Its threshold is 0.573 V at tt and
+0.643 V at ss_cold.
 
-IN and OUT rest at Mn1's VGS, 0.753 V at tt and 0.777 V at ss_cold (0.821 V
-with ib 3). The PMOS cascode load then has about 0.85 V between OUT and VDDA
+IN and OUT rest at Mn1's VGS, 0.688 V at tt and 0.710 V at ss_cold (0.749 V
+with ib 3). The PMOS cascode load then has about 0.9 V between OUT and VDDA
 at ss_cold, shared by a source and a cascode. The NMOS cascode holds Mn1's
-drain between 0.215 and 0.302 V over the corners.
+drain between 0.178 and 0.271 V over the corners.
 
 ETROC0 used a PMOS source follower. Here the discriminator's input pair is
 PMOS, and a PMOS pair with its |VGS| near 1 V can take an input only a few
 hundred millivolts above ground at 1.62 V. The follower is therefore an
 nfet_01v8_lvt with its body on its source, which shifts OUT down to a FOL
-baseline of 0.201 V (ss_cold) to 0.358 V (ff_cold). Its sink keeps that VDS,
-and the pair's tail keeps at least 195 mV above its VDSAT (ss_cold, ib 3).
+baseline of 0.164 V (ss_cold) to 0.312 V (ff_cold). Its sink keeps that VDS,
+and the pair's tail keeps at least 245 mV above its VDSAT (ss_cold, ib 3).
 Because Mn1's VGS, and with it FOL, rises with its current, the I2 steps
 above the default were made smaller and the follower sink follows the IB
 code.
 
 The Rf switches sit at IN, about 0.75 V above ground, and a switch with its
 body on the substrate would lose most of its overdrive to body effect. They
-are lvt devices in an isolated p-well tied to IN. Their overdrive is 0.249 to
-0.252 V at ss_cold with ib 0 and 0.205 to 0.208 V with ib 3, under the 0.25 V that the
-design asks for. This is the one place where 1.8 V is still short, and it is
-open.
+are lvt devices in an isolated p-well tied to IN. With the lvt Mn1 their
+overdrive is at least 0.354 V at ss_cold with ib 0 and 0.293 V with ib 3,
+against the 0.25 V that the design asks for. The lvt Mn1 also took the FOL
+baseline down, and the follower is twice as wide to keep it above the
+sink's 0.15 V. doc/attempts/switch_overdrive.rst has the figures.
 
 gm/ID
 -----
 
-Mn1 is 80 um wide at L = 0.35 um and carries 0.453 mA at tt, so it runs in
-moderate inversion: gm/ID is 13.3 at tt and 16.5 at ss_cold, and gm1 is
-6.04 mS at tt. Its current is I1 and I2, which come from a beta multiplier
+Mn1 is 60 um wide at L = 0.25 um and carries 0.536 mA at tt, so it runs in
+moderate inversion: gm/ID is 13.1 at tt and 16.9 at ss_cold, and gm1 is
+7.03 mS at tt. Its current is I1 and I2, which come from a beta multiplier
 whose unit device has Mn1's length and current density and whose resistor is
-the same res_high_po as Rf, and about 60 uA of the large-hit pull-up. gm1
+the same res_high_po as Rf, and about 150 uA of the large-hit pull-up. gm1
 then follows that resistor, so the loop gain gm1 Rf is close to a ratio of
-two resistors: it stays between 34.1 and 35.4 over the four corners while
-gm1 alone moves from 5.27 to 7.14 mS. The phase margin at 4.4 kohm stays
-between 69.9 and 72.7 degrees (loop bench of the same run).
+two resistors: it stays between 37.7 and 41.5 over the four corners while
+gm1 alone moves from 5.89 to 8.40 mS. The phase margin at 4.4 kohm stays
+between 71.3 and 78.0 degrees (loop bench of the same run).
 
 Input capacitance
 -----------------
 
-The sensor's 3.4 pF dominates the input. Mn1's gate capacitance, read from
-scratch operating points of the first cut and not printed by any bench, is
-143 to 151 fF over the corners, about 4% of the sensor, so a wider Mn1 would
-cost little noise. The limit on its width is its VGS, which sets the
-headroom above. The injection capacitor adds 100 fF, the switches' gates and
-the large-hit clamp are counted in the netlist. The extraction of the drawn
-core puts 283 fF on IN, 172 fF of it to VDDA, mostly the junction of the
-switches' p-well (figure read from the extracted netlist of the same day).
+The sensor's 3.4 pF dominates the input. The first cut's Mn1, 80 um by
+0.35 um, had 143 to 151 fF of gate capacitance over the corners (scratch
+operating points, not printed by any bench), about 4% of the sensor, and
+the present one has about half its gate area, so a wider Mn1 would cost
+little noise. The limit on its width is its VGS, which sets the headroom
+above. The injection capacitor adds 100 fF, the switches' gates and the
+large-hit clamp are counted in the netlist. The extraction of the drawn
+core puts 183 fF on IN, 125 fF of it to VDDA, mostly the clamp's
+source and drain columns and the junction of the switches' p-well (figures
+read from the extracted netlist of the same day).

@@ -14,7 +14,8 @@ IB_CODES = (0, 1, 2, 3)
 DEFAULTS = {"rf": 2, "ib": 0, "hys": 1}
 
 # the amplifier input: Mn1 and the pull-up's coupling capacitor
-MN1_MODEL = "sky130_fd_pr__nfet_01v8"
+MN1_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+NFET_FAMILY = "sky130_fd_pr__nfet_01v8"
 PULLUP_MODEL = "sky130_fd_pr__pfet_01v8"
 COUPLING_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SPLIT_GATE = "g_split"
@@ -136,8 +137,8 @@ def split_mn1_gate(elements, gate="in", source="vss", new_gate=SPLIT_GATE):
     """Move the amplifier's input from gate onto new_gate, in place.
 
     The input is Mn1 and the coupling capacitor of the pull-up. Mn1 is every
-    nfet_01v8 (not lvt) with its gate on IN, one diffusion on VSS and the
-    other on a diffusion of an nfet whose gate is not IN (the cascode). An extraction may
+    nfet_01v8_lvt with its gate on IN, one diffusion on VSS and the
+    other on a diffusion of an nfet of either kind whose gate is not IN (the cascode). An extraction may
     give it as several fingers; each one is moved. The pull-up is a pfet
     whose drain is the cascode's drain (OUT) and whose gate is coupled to IN
     by a MIM capacitor; that capacitor's IN plate is moved too, because it
@@ -147,7 +148,7 @@ def split_mn1_gate(elements, gate="in", source="vss", new_gate=SPLIT_GATE):
     def is_model(element, model):
         return element[2] == model or element[2].startswith(model + "_")
 
-    nfets = [e for e in elements if is_model(e, MN1_MODEL) and len(e[1]) == 4]
+    nfets = [e for e in elements if is_model(e, NFET_FAMILY) and len(e[1]) == 4]
     cascode_diffusions = {net for e in nfets if e[1][1] != gate for net in (e[1][0], e[1][2])}
     moved = []
     drains = set()

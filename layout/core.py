@@ -8,7 +8,7 @@ import klayout.db as db
 # devices of circuits/core.spice, tia.spice and follower.spice
 # MOS: model, w, l, nf, (drain, gate, source, body), in core net names
 MOS = {
-    "XMn1": ("nfet_01v8", 80, 0.35, 16, ("D1", "IN", "VSS", "VSS")),
+    "XMn1": ("nfet_01v8_lvt", 60, 0.25, 12, ("D1", "IN", "VSS", "VSS")),
     "XMnc": ("nfet_01v8", 20, 0.35, 4, ("OUT", "VBNCF", "D1", "VSS")),
     "XMp1": ("pfet_01v8", 100, 1, 10, ("P1", "VBPF", "VDDA", "VDDA")),
     "XMp1c": ("pfet_01v8", 100, 0.5, 10, ("OUT", "VBPCF", "P1", "VDDA")),
@@ -21,13 +21,13 @@ MOS = {
     "XMh1": ("pfet_01v8", 1, 0.15, 1, ("GB1", "IB1", "VDDA", "VDDA")),
     "XMb": ("nfet_01v8_lvt", 5, 0.15, 1, ("VDDA", "D1", "OUT", "VSS")),
     "XMpu": ("pfet_01v8", 120, 0.25, 12, ("OUT", "PU", "VDDA", "VDDA")),
-    "XMs0": ("nfet_01v8_lvt", 20, 0.5, 4, ("N0", "RF0", "IN", "IN")),
-    "XMs1": ("nfet_01v8_lvt", 40, 0.5, 8, ("N1", "RF1", "IN", "IN")),
-    "XMs2": ("nfet_01v8_lvt", 5, 0.5, 1, ("N2", "RF1B", "IN", "IN")),
+    "XMs0": ("nfet_01v8_lvt", 24, 0.6, 4, ("N0", "RF0", "IN", "IN")),
+    "XMs1": ("nfet_01v8_lvt", 48, 0.6, 8, ("N1", "RF1", "IN", "IN")),
+    "XMs2": ("nfet_01v8_lvt", 10, 1, 2, ("N2", "RF1B", "IN", "IN")),
     "XMi1": ("nfet_01v8", 0.42, 0.15, 1, ("RF1B", "RF1", "VSS", "VSS")),
     "XMi2": ("pfet_01v8", 0.84, 0.15, 1, ("RF1B", "RF1", "VDDA", "VDDA")),
     "XMcl": ("nfet_01v8_lvt", 400, 0.15, 40, ("VDDA", "VCLAMPF", "IN", "IN")),
-    "XMF": ("nfet_01v8_lvt", 160, 0.15, 16, ("VDDA", "OUT", "FOL", "FOL")),
+    "XMF": ("nfet_01v8_lvt", 320, 0.15, 32, ("VDDA", "OUT", "FOL", "FOL")),
     "XMS": ("nfet_01v8", 30, 1, 15, ("FOL", "VBNF", "VSS", "VSS")),
     "XMS0": ("nfet_01v8", 10, 1, 5, ("FOL", "G0", "VSS", "VSS")),
     "XMS1": ("nfet_01v8", 20, 1, 10, ("FOL", "G1", "VSS", "VSS")),
@@ -52,6 +52,8 @@ MOS = {
     "XCPC": ("pfet_01v8", 13, 12, 1, ("VDDA", "VBPCF", "VDDA", "VDDA")),
     "XCNC": ("nfet_01v8", 12, 12, 1, ("VSS", "VBNCF", "VSS", "VSS")),
     "XCN": ("nfet_01v8", 12, 12, 1, ("VSS", "VBNF", "VSS", "VSS")),
+    "XCN2": ("nfet_01v8", 12, 12, 1, ("VSS", "VBNF", "VSS", "VSS")),
+    "XSN": ("nfet_01v8", 1, 1, 1, ("VDDA", "VBPC", "VBNF", "VSS")),
     "XCCL1": ("nfet_01v8", 12, 12, 1, ("VSS", "VCLAMPF", "VSS", "VSS")),
     "XCCL2": ("nfet_01v8", 12, 12, 1, ("VSS", "VCLAMPF", "VSS", "VSS")),
     "XCCL3": ("nfet_01v8", 12, 12, 1, ("VSS", "VCLAMPF", "VSS", "VSS")),
@@ -61,20 +63,20 @@ MOS = {
 
 # res_high_po: w, l, segments in series, (first, second)
 RESISTORS = {
-    "XR0": (0.69, 41.34, 1, ("OUT", "IN")),
-    "XR1": (0.69, 41.79, 1, ("OUT", "N0")),
-    "XR2": (0.69, 16.28, 1, ("OUT", "N1")),
+    "XR0": (0.69, 41.34, 1, ("IN", "OUT")),
+    "XR1": (0.69, 41.79, 1, ("N0", "OUT")),
+    "XR2": (0.69, 16.28, 1, ("N1", "OUT")),
     "XRP": (0.35, 18, 1, ("VBP", "VBPF")),
     "XRPC": (0.35, 200, 10, ("VBPC", "VBPCF")),
     "XRNC": (0.35, 200, 10, ("VBNC", "VBNCF")),
-    "XRN": (0.35, 200, 10, ("VBN", "VBNF")),
+    "XRN": (0.35, 85, 10, ("VBN", "VBNF")),
     "XRCL": (0.35, 50, 3, ("VCLAMP", "VCLAMPF")),
     "XRpu": (0.35, 200, 10, ("VBPU", "PU")),
 }
 
 # cap_mim_m3_1: w, l, (top plate, bottom plate)
 MIMS = {
-    "XCf": (9.3, 9.3, ("OUT", "IN")),
+    "XCf": (8.57, 8.57, ("OUT", "IN")),
     "XCpu": (8.5, 8.5, ("PU", "IN")),
     "XCinj": (6.92, 6.92, ("IN", "INJ")),
     "XCf2": (4.3, 4.3, ("OUT", "N2")),
@@ -97,8 +99,14 @@ SD = 0.29             # source/drain column between gates
 TRACK = 0.3           # met2 track width
 WIDE_TRACK = 0.6
 TRACK_SPACE = 0.3
-WIDE_NETS = {"VDDA", "VSS", "D1"}
+WIDE_NETS = {"VDDA", "VSS"}
+QUIET = ("IN", "D1", "OUT", "FOL")
+QUIET_SPACE = 0.8     # space after a quiet net's track, which has no shield beside it
 TRUNK = 0.4           # met3 trunk width
+# Columns that keep met1 along their length: the large-hit current paths, and the sources of Mn1 and the
+# follower, where an li column's few hundred ohms would degenerate gm. Every other column is li with a met1
+# stub at its pin, because a small current crosses li harmlessly and li couples far less than met1.
+STRAPPED = {"XMcl": ("VDDA", "IN"), "XMpu": ("OUT", "VDDA"), "XMn1": ("VSS",), "XMF": ("FOL",)}
 TRUNK_PITCH = 0.8
 
 
@@ -114,7 +122,7 @@ class Block:
         self.shapes = []
         self.pins = []          # (net, x, y, direction, layer)
         self.nwell = False
-        self.keepout = []       # x ranges that no met3 trunk may cross
+        self.keepout = []       # boxes that no met3 trunk may cross
 
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -139,7 +147,7 @@ class Block:
         for net, x, y, direction, layer in self.pins:
             flipped.pin(net, x, y0 + y1 - y, "up" if direction == "down" else "down", layer)
         flipped.nwell = self.nwell
-        flipped.keepout = list(self.keepout)
+        flipped.keepout = [(a, y0 + y1 - d, c, y0 + y1 - b) for a, b, c, d in self.keepout]
         return flipped
 
     def add(self, other, dx, dy):
@@ -147,8 +155,8 @@ class Block:
             self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
         for net, x, y, direction, layer in other.pins:
             self.pin(net, x + dx, y + dy, direction, layer)
-        for x0, x1 in other.keepout:
-            self.keepout.append((x0 + dx, x1 + dx))
+        for x0, y0, x1, y1 in other.keepout:
+            self.keepout.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
 
 
 def contacts(start, stop, size, space):
@@ -159,17 +167,26 @@ def contacts(start, stop, size, space):
     return [(first + i * round(pitch / 0.005)) * 0.005 for i in range(count)]
 
 
-def sd_column(block, x, y0, y1, net, margin=0.06):
-    """Contacts, li and met1 over one diffusion column, with its pin."""
+def sd_column(block, x, y0, y1, net, margin=0.06, strap=True):
+    """Contacts and li over one diffusion column, met1 along it or only at its pin end, with its pin."""
     ys = contacts(y0 + margin, y1 - margin, 0.17, 0.17)
     for y in ys:
         block.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     li0, li1 = ys[0] - 0.165, ys[-1] + 0.165
     block.rect("li", x - 0.085, li0, x + 0.085, li1)
-    for y in contacts(li0, li1, 0.17, 0.19):
+    if strap:
+        for y in contacts(li0, li1, 0.17, 0.19):
+            block.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        block.rect("met1", x - 0.115, li0 - 0.06, x + 0.115, li1 + 0.06)
+        block.pin(net, x, li1 + 0.06, "down")
+        return
+
+    # met1 only at the pin end
+    stub = min(li1, li0 + 0.45)
+    for y in contacts(li0, stub, 0.17, 0.19):
         block.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    block.rect("met1", x - 0.115, li0 - 0.06, x + 0.115, li1 + 0.06)
-    block.pin(net, x, li1 + 0.06, "down")
+    block.rect("met1", x - 0.115, li0 - 0.06, x + 0.115, stub + 0.06)
+    block.pin(net, x, li0 - 0.06, "down")
 
 
 def mos(name, model, wf, l, gates, sds, body, taps=("left", "right")):
@@ -194,7 +211,7 @@ def mos(name, model, wf, l, gates, sds, body, taps=("left", "right")):
 
     # source and drain columns
     for i, net in enumerate(sds):
-        sd_column(block, SD / 2 + i * pitch, 0, wf, net)
+        sd_column(block, SD / 2 + i * pitch, 0, wf, net, strap=net in STRAPPED.get(name, ()))
 
     # gate contacts: one bar for a common gate, else a head on each finger
     if len(set(gates)) == 1:
@@ -365,7 +382,7 @@ def resistor_group(name, w, chains, dummy_length):
 
 
 def mim(name):
-    """cap_mim_m3_1: bottom plate on met3 with a pin below, top plate out on met4 to a met3 pin above."""
+    """cap_mim_m3_1: bottom plate on met3, top plate out on met4 to met3, both pins above."""
     w, l, (top, bottom) = MIMS[name]
     block = Block(name)
     block.rect("capm", 0, 0, w, l)
@@ -375,55 +392,67 @@ def mim(name):
         for y in contacts(0.34, l - 0.34, 0.2, 0.2):
             block.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
-    # bottom plate down to the tracks below
-    block.rect("met3", w / 2 - 0.2, -0.2, w / 2 + 0.2, -0.6)
-    block.pin(bottom, w / 2, -0.6, "down", "met3")
+    # bottom plate up at its left edge
+    land = l + 0.2 + 1.3
+    block.rect("met3", -0.2, l, 0.2, land + 0.6)
+    block.pin(bottom, 0.0, land + 0.6, "up", "met3")
 
     # top plate up on met4, then down to met3 clear of the plate
-    land = l + 0.2 + 1.3
     block.rect("met4", w / 2 - 0.3, l - 0.2, w / 2 + 0.3, land + 0.6)
     block.rect("via3", w / 2 - 0.1, land + 0.2, w / 2 + 0.1, land + 0.4)
     block.rect("met3", w / 2 - 0.3, land, w / 2 + 0.3, land + 0.6)
     block.pin(top, w / 2, land + 0.6, "up", "met3")
-    block.keepout.append((-0.2 - 1.5, w + 0.2 + 1.5))
+    block.keepout.append((-0.2 - 1.5, -0.2, w + 0.2 + 1.5, land + 0.6))
     return block
 
 
 def pocket(name, devices, tie):
     """Deep n-well pocket: the devices in an isolated p-well tapped to tie, nwell ring with its tap to VDDA."""
     block = Block(name)
+    layers = ("diff", "tap", "nsdm", "psdm", "lvtn", "poly")
+    hole = db.Region()
+
+    # devices in a row, neighbours sharing one tap column
     x = 0.0
-    for inner in [single(n, body=tie) for n in devices]:
-        x0, _, x1, _ = inner.bbox(("diff", "tap", "nsdm", "psdm", "lvtn"))
+    sides = [("left",)] * (len(devices) - 1) + [("left", "right")]
+    for device, taps in zip(devices, sides):
+        inner = single(device, taps, body=tie)
+        x0, y0, x1, y1 = inner.bbox(layers)
         block.add(inner, x - x0, 0)
+
+        # p-well around each device alone, so a short one leaves none above it
+        hole.insert(db.Box(um(x - 0.35), um(y0 - 0.35), um(x + x1 - x0 + 0.35), um(y1 + 0.35)))
         x += x1 - x0 + 0.4
-    x0, y0, x1, y1 = block.bbox(("diff", "tap", "nsdm", "psdm", "lvtn", "poly"))
-    hole = (x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6)
-    ring = 1.6
-    outer = (hole[0] - ring, hole[1] - ring, hole[2] + ring, hole[3] + ring)
-    for side in ((outer[0], outer[1], hole[0], outer[3]), (hole[2], outer[1], outer[2], outer[3]),
-                 (outer[0], outer[1], outer[2], hole[1]), (outer[0], hole[3], outer[2], outer[3])):
-        block.rect("nwell", *side)
-    block.rect("dnwell", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
+    hole.merge()
+    ring = 1.45
+
+    def band(inner, outer):
+        return hole.sized(um(outer)) - hole.sized(um(inner))
+
+    def rects(layer, region):
+        for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            b = polygon.bbox()
+            block.rect(layer, b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+
+    rects("nwell", band(0.0, ring))
+    rects("dnwell", hole.sized(um(ring - 0.4)))
 
     # n-tap ring in the middle of the nwell ring
     mid = ring / 2
-    t = (outer[0] + mid - 0.145, outer[1] + mid - 0.145, outer[2] - mid + 0.145, outer[3] - mid + 0.145)
-    for side in ((t[0], t[1], t[0] + SD, t[3]), (t[2] - SD, t[1], t[2], t[3]),
-                 (t[0], t[1], t[2], t[1] + SD), (t[0], t[3] - SD, t[2], t[3])):
-        block.rect("tap", *side)
-        block.rect("li", side[0] + 0.06, side[1] + 0.06, side[2] - 0.06, side[3] - 0.06)
-    for side in ((t[0] - 0.125, t[1] - 0.125, t[0] + SD + 0.125, t[3] + 0.125),
-                 (t[2] - SD - 0.125, t[1] - 0.125, t[2] + 0.125, t[3] + 0.125),
-                 (t[0] - 0.125, t[1] - 0.125, t[2] + 0.125, t[1] + SD + 0.125),
-                 (t[0] - 0.125, t[3] - SD - 0.125, t[2] + 0.125, t[3] + 0.125)):
-        block.rect("nsdm", *side)
-    for y in contacts(t[1] + SD + 0.2, t[3] - SD - 0.2, 0.17, 0.17):
-        for xc in (t[0] + SD / 2, t[2] - SD / 2):
-            block.rect("licon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
-    for xc in contacts(t[0] + SD + 0.3, t[2] - SD - 0.3, 0.17, 0.17):
-        for yc in (t[1] + SD / 2, t[3] - SD / 2):
-            block.rect("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+    rects("tap", band(mid - SD / 2, mid + SD / 2))
+    rects("li", band(mid - SD / 2 + 0.06, mid + SD / 2 - 0.06))
+    rects("nsdm", band(mid - SD / 2 - 0.125, mid + SD / 2 + 0.125))
+    for polygon in hole.sized(um(mid)).each():
+        points = [(p.x / 1000, p.y / 1000) for p in polygon.each_point_hull()]
+        for (ax, ay), (bx, by) in zip(points, points[1:] + points[:1]):
+            if ay == by:
+                for xc in contacts(min(ax, bx) + 0.3, max(ax, bx) - 0.3, 0.17, 0.17):
+                    block.rect("licon", xc - 0.085, ay - 0.085, xc + 0.085, ay + 0.085)
+            else:
+                for yc in contacts(min(ay, by) + 0.3, max(ay, by) - 0.3, 0.17, 0.17):
+                    block.rect("licon", ax - 0.085, yc - 0.085, ax + 0.085, yc + 0.085)
+    outline = hole.bbox()
+    t = (outline.left / 1000 - mid - SD / 2, outline.bottom / 1000 - mid - SD / 2)
 
     # ring to VDDA at its lower left corner
     cx = t[0] + SD / 2
@@ -460,21 +489,25 @@ class Band:
         for net, *_, d, layer in self.block.pins:
             if d == direction and net not in nets:
                 nets.append(net)
-        if "IN" in nets and "VSS" not in nets:
-            nets.append("VSS")
         return sorted(nets, key=track_order)
 
 
 def track_order(net):
     if net == "IN":
-        return (2, net)
-    if net == "VSS":
+        return (0, net)
+    if net in QUIET:
         return (1, net)
-    return (0, net)
+    if net == "VDDA":
+        return (2, net)
+    return (3, net)
+
+
+def track_space(net):
+    return QUIET_SPACE if net in QUIET else TRACK_SPACE
 
 
 def region_depth(nets):
-    return sum((WIDE_TRACK if n in WIDE_NETS else TRACK) + TRACK_SPACE for n in nets)
+    return sum((WIDE_TRACK if n in WIDE_NETS else TRACK) + track_space(n) for n in nets)
 
 
 class Layout:
@@ -502,23 +535,29 @@ class Layout:
 def build(path):
     out = Layout()
 
-    small_n = [single(n, ("left",)) for n in ("XMg0", "XMg1", "XMi1", "XNI0", "XNP0", "XNO0", "XNI1", "XNP1", "XNO1")]
+    small_n = [single(n, ("left",)) for n in ("XMg0", "XMg1", "XMi1", "XNI0", "XNP0", "XNO0", "XNI1", "XNP1", "XNO1", "XSN")]
     small_p = [single(n, ("left",)) for n in ("XMh0", "XMh1", "XMi2", "XPI0", "XPI1")]
     rows = current_sources()
 
-    # Rf column at the right, OUT below and IN above
+    # Rf column at the left, IN and the switch ends below and OUT above
     rf = resistor_group("Rf", 0.69, ["XR0", "XR1", "XR2"], 41.79)
     filters = resistor_group("filters", 0.35, ["XRP", "XRPC", "XRNC", "XRN", "XRCL", "XRpu"], 20)
     clamp = [n for n in MOS if n.startswith("XCCL")]
     vbp_caps = [n for n in MOS if n.startswith("XCP") and n != "XCPC"]
 
-    # capacitors over the gate capacitors at the Rf end, IN plates up towards the input devices
-    mims = [mim(n) if n == "XCinj" else mim(n).mirrored() for n in ("XCf", "XCpu", "XCinj", "XCf2")]
-    gate_cap_row = [single("XCN"), single("XCNC"), gate_caps("XCCL", clamp)]
-    widths = [m.bbox(("met3",))[2] - m.bbox(("met3",))[0] for m in mims]
-    mim_x = [Band("row", gate_cap_row).block.bbox()[2] - sum(widths) - 1.6 * len(mims)]
-    for width in widths[:-1]:
-        mim_x.append(mim_x[-1] + width + 1.6)
+    # Cinj over the gate capacitors below the input pocket, its plates up towards it
+    mims = [mim("XCinj")]
+    gate_cap_row = [single("XCN"), single("XCN2"), single("XCNC"), gate_caps("XCCL", clamp)]
+    mim_x = [2.0]
+
+    # Cf2, Cf and Cpu above the input pocket, with a gap between Cf and Cpu for the IN trunk
+    pocket_top = pocket("in_pocket", ["XMcl", "XMs0", "XMs1", "XMs2"], "IN").bbox(("nwell",))[3]
+    over_pocket = []
+    x = 0.5
+    for name, gap in (("XCf2", 1.6), ("XCf", 5.6), ("XCpu", 0.0)):
+        block = mim(name)
+        over_pocket.append((block, x, pocket_top + 1.0))
+        x += block.bbox(("met3",))[2] - block.bbox(("met3",))[0] + gap
 
     # NMOS row upside down, so Mn1's gate meets the pockets below and D1 and OUT the loads above
     nmos = [single("XMn1"), single("XMnc"), single("XMb"), sink_array()] + small_n
@@ -527,36 +566,38 @@ def build(path):
         Band("pockets", [pocket("in_pocket", ["XMcl", "XMs0", "XMs1", "XMs2"], "IN"),
                          pocket("fol_pocket", ["XMF"], "FOL"), filters], gaps=(6.0, 1.0)),
         Band("nmos", [b.mirrored() for b in nmos]),
-        Band("pmos_a", [rows[0], single("XMp1c"), single("XMpu")] + small_p),
+        Band("pmos_a", [single("XMpu"), single("XMp1c"), rows[0]] + small_p),
         Band("pmos_b", [rows[1], single("XCPC"), gate_caps("XCP_b", vbp_caps[:2])]),
         Band("pmos_c", [gate_caps("XCP_c", vbp_caps[2:])]),
     ]
+    for block, x, y in over_pocket:
+        bands[1].block.add(block, x, y)
 
     # vertical positions: tracks below, devices, tracks above
-    # The Rf column stands at the right from the caps band up to the tracks over the pockets.
-    left_width = max(b.block.bbox()[2] for b in bands)
-    res_x = left_width + 3.0
-    caps, pockets = bands[0], bands[1]
+    # The Rf column stands at the left from the tracks under the pockets up beside the NMOS row.
+    x0, _, x1, _ = rf.bbox()
+    res_x = -3.0 - (x1 - x0)
+    pockets, nmos_band = bands[1], bands[2]
     rf_nets = {d: {n for n, *_, dd, _ in rf.pins if dd == d} for d in ("down", "up")}
+    rf_top = max(py for *_, py, dd, _ in rf.pins if dd == "up")
     pad = 0.0
     for attempt in range(2):
         y = 0.0
         for band in bands:
-            nets = set(band.region_nets("down")) | (rf_nets["down"] if band is caps else set())
+            nets = set(band.region_nets("down")) | (rf_nets["down"] if band is pockets else set())
             band.base = y + region_depth(nets) + 0.6
             band.height = band.block.height() + (pad if band is pockets else 0.0)
             band.top_y = band.base + band.height
-            nets = set(band.region_nets("up")) | (rf_nets["up"] if band is pockets else set())
+            nets = set(band.region_nets("up")) | (rf_nets["up"] if band is nmos_band else set())
             y = band.top_y + region_depth(nets) + 1.0
-        pad = max(0.0, pad + caps.base + rf.height() + 0.5 - pockets.top_y)
+        pad = max(0.0, pad + pockets.base + rf_top - nmos_band.top_y)
 
-    # Rf pins join the caps band below and the pockets band above
-    x0 = rf.bbox()[0]
+    # Rf pins join the pockets band below and the NMOS band above
     for layer, a, b, c, d in rf.shapes:
-        out.rect(layer, a - x0 + res_x, b + caps.base, c - x0 + res_x, d + caps.base)
+        out.rect(layer, a - x0 + res_x, b + pockets.base, c - x0 + res_x, d + pockets.base)
     for net, px, py, direction, layer in rf.pins:
-        target = caps if direction == "down" else pockets
-        target.extra.append((net, px - x0 + res_x, py + caps.base, direction, layer))
+        target = pockets if direction == "down" else nmos_band
+        target.extra.append((net, px - x0 + res_x, py + pockets.base, direction, layer))
 
     # draw the bands
     pins = []
@@ -575,11 +616,6 @@ def build(path):
     regions = {}
     for band, net, px, py, direction, layer in pins:
         regions.setdefault((band.name, direction), {}).setdefault(net, []).append((px, py, layer))
-    # a VSS track beside every IN track, as a shield
-    for nets in regions.values():
-        if "IN" in nets and "VSS" not in nets:
-            nets["VSS"] = []
-
     track_y = {}
     band_of = {b.name: b for b in bands}
     for (name, direction), nets in regions.items():
@@ -591,14 +627,14 @@ def build(path):
                 width = WIDE_TRACK if net in WIDE_NETS else TRACK
                 yy -= width / 2
                 track_y[(name, direction, net)] = (yy, width)
-                yy -= width / 2 + TRACK_SPACE
+                yy -= width / 2 + track_space(net)
         else:
             yy = band.top_y + 0.6
             for net in ordered:
                 width = WIDE_TRACK if net in WIDE_NETS else TRACK
                 yy += width / 2
                 track_y[(name, direction, net)] = (yy, width)
-                yy += width / 2 + TRACK_SPACE
+                yy += width / 2 + track_space(net)
 
     # pins onto their tracks
     for band, net, px, py, direction, layer in pins:
@@ -611,14 +647,20 @@ def build(path):
             out.via2(px, ty)
 
     # trunks on met3 join the tracks of one net
-    keepout = [(a, b) for a, b in caps.block.keepout]
-    used = set()
-    grid = [round(0.8 + i * TRUNK_PITCH, 3) for i in range(int((res_x + 30) / TRUNK_PITCH))]
+    # MIMs and their met3 pins keep the trunks out, each over its own height only
+    keepout = [(a, b + band.base, c, d + band.base) for band in bands for a, b, c, d in band.block.keepout]
+    for band, net, px, py, direction, layer in pins:
+        if layer == "met3":
+            ty, _ = track_y[(band.name, direction, net)]
+            keepout.append((px - 0.2, min(py, ty) - 0.2, px + 0.2, max(py, ty) + 0.2))
+    used = []
+    extent = max(b.block.bbox()[2] for b in bands)
+    grid = [round(0.8 + i * TRUNK_PITCH, 3) for i in range(int((extent + 30) / TRUNK_PITCH))]
 
-    def free(x):
-        if any(a - 0.5 <= x <= b + 0.5 for a, b in keepout):
+    def free(x, low, high):
+        if any(a - 0.5 <= x <= c + 0.5 and b - 0.5 <= high and low <= d + 0.5 for a, b, c, d in keepout):
             return False
-        return all(abs(x - u) > TRUNK_PITCH * 0.9 for u in used)
+        return all(abs(x - u) > TRUNK_PITCH * 0.9 or high < b - 1.0 or low > c + 1.0 for u, b, c in used)
 
     spans = {}
     for (name, direction, net), (ty, width) in track_y.items():
@@ -632,19 +674,19 @@ def build(path):
         count = 3 if net in ("VDDA", "VSS") else 1
         chosen = []
         targets = [want] if count == 1 else [min(xs) + (max(xs) - min(xs)) * f for f in (0.1, 0.5, 0.9)]
+        low = min(s[2] for s in spans[net]) - 0.3
+        high = max(s[2] for s in spans[net]) + 0.3
         for target in targets:
-            x = min((g for g in grid if free(g)), key=lambda g: abs(g - target))
-            used.add(x)
-            if net in ("IN", "FOL", "OUT"):
-                used.add(x - TRUNK_PITCH)
-                used.add(x + TRUNK_PITCH)
+            x = min((g for g in grid if free(g, low, high)), key=lambda g: abs(g - target))
+            used.append((x, low, high))
+            if net in QUIET:
+                used.append((x - TRUNK_PITCH, low, high))
+                used.append((x + TRUNK_PITCH, low, high))
             chosen.append(x)
         trunk_x[net] = chosen
 
     for (name, direction, net), (ty, width) in track_y.items():
         xs = [p[2] for p in pins if p[1] == net and p[0].name == name and p[4] == direction]
-        if net == "VSS" and (name, direction, "IN") in track_y:
-            xs += [p[2] for p in pins if p[1] == "IN" and p[0].name == name and p[4] == direction]
         xs += trunk_x.get(net, [])
         out.rect("met2", min(xs) - 0.3, ty - width / 2, max(xs) + 0.3, ty + width / 2)
         for x in trunk_x.get(net, []):

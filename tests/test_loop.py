@@ -23,7 +23,7 @@ def by_name(elements):
 def test_flatten_names_inner_nets_by_their_path():
     print("flattening a three-level front end")
     elements = by_name(flat("loop_schematic.spice"))
-    assert elements["xxcore_xamp_xmn1"] == (["xcore_xamp_d1", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8")
+    assert elements["xxcore_xamp_xmn1"] == (["xcore_xamp_d1", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8_lvt")
     assert elements["xxcore_xamp_xmnc"][0] == ["out", "vbnc", "xcore_xamp_d1", "vss"]
     assert elements["xxcore_xfb_xmlim"] == (["vdda", "out", "in", "in"], "sky130_fd_pr__nfet_01v8_lvt")
     assert elements["cxcore_cw_in"] == (["in", "vss"], "20f")

@@ -97,3 +97,40 @@ change:
   gate capacitance of the first pair on FOL.
 - The bias cell's supply current in the start-up bench reads 48.6 to
   73.9 uA over the corners (68.3 uA at tt).
+
+Attempt 4: K = 16 with the lvt multiplier
+-----------------------------------------
+
+Mn1 and the multiplier's pair became lvt at L = 0.25 um for the switch
+overdrive (``switch_overdrive.rst``), which left XM1 at 0.75 um2 instead of
+1.4 um2 at the same current, and the pull-up's rest current, copied from
+NG by a single lvt unit, went from 60 to 150 uA. The baseline spread rose to
+7.24 mV (``signoff run signoff/frontend.toml`` on 2026-12-22, extracted
+core).
+
+What changed: K from 4 to 16 (XM2 48 um) and XR1 to 7.2 kohm, which keeps
+Mn1's current at 0.456 mA at tt. Figure: 6.23 mV (``signoff sim`` of the
+pulse bench with 20 samples at tt, extracted core, 2026-12-22). The whole
+sign-off run on it then read a ladder residual of 11.0 ps at ss_cold and a
+code 3 hysteresis of 1.005 mV at ss_hot, both over their rows, because the
+bias currents follow the corners differently with K = 16. Not kept.
+
+Attempt 5: four units in the pull-up's bias
+-------------------------------------------
+
+What changed: XN11 from one to four units (40 uA) and XP11 to 32 um, so
+the pull-up's 150 uA is copied from larger devices. Figure: 5.87 mV
+(``signoff sim`` of the pulse bench with 20 samples at tt, extracted core,
+2026-12-22), on top of attempt 4. Not kept, because the bias cell would
+then draw more than the 100 uA its row allows once every device on VDDA is
+counted.
+
+Analysis
+--------
+
+Most of the spread comes from XM1, whose threshold offset reaches Mn1's
+current and through it IN and FOL, and XM1 must keep Mn1's length and
+current density for the constant-gm bias. Its area only grows with the
+multiplier's current, and the bias cell is already near its current row.
+Splitting the multiplier's length from Mn1's would free it, at the cost of
+the tracking of gm1 Rf over the corners, and is the next step.

@@ -65,3 +65,27 @@ the four corners, with start-up after a 10 ns ramp at 1.05 to 1.93 us
 (``signoff sim`` of the burst and startup benches, 2026-12-22, schematic).
 The row is met with 2.3 ps to spare. A 27 kohm resistor brought the shift
 to -6.9 to -16.2 ps but start-up to 2.62 us at ss_cold, so it was not kept.
+
+Attempt 4: the lines that the extracted core leaves moving
+----------------------------------------------------------
+
+On the first extracted core the shift was -40.5 to -58.8 ps, and with the
+lvt Mn1, the 150 uA pull-up and the redrawn core it was -33.5 ps at tt and
+-15.4 ps at ss_cold (``signoff sim`` of the burst bench, extracted core,
+2026-12-22). Holding one line at a time with an ideal 1 nF in a copy of the
+extracted netlist at tt moved it by +8.4 ps for the filtered VBP line,
++8.4 ps for VBNF, +4 ps for the pull-up's gate and under 2 ps for VBPCF,
+VBNCF and VCLAMPF. VREF, kicked by the discriminator's input pair, was
+0.11 mV low 25 ns after the hit.
+
+What a filter leaves on its line after a hit is the charge that its
+resistor let through while the hit held the line, so it falls as
+1/(RC * C). What changed: the threshold filter's capacitor from 2 to 6 pF
+with its 100 kohm, and VBNF's filter from 170 kohm with 1 pF to 85 kohm
+with 2 pF, which keeps its corner and its start-up. A third capacitor on
+VBNF without the lower resistor gave -15.8 ps but start-up after 2.76 us at
+ss_hot, and a 27 kohm VBP resistor added only 1.1 ps. Figure: -15.9 ps at
+tt, with start-up after 1.45 us at ss_hot and 1.15 us at ss_cold (scratch
+runs of the burst and startup decks on a copy of the extracted netlist,
+2026-12-22). Kept. The sign-off run in the README gives the figures at the
+four corners.

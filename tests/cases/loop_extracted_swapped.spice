@@ -1,7 +1,7 @@
 * Flat core as an extraction gives it, with fingers listed either way round
 .subckt core VDDA VSS IN OUT VBNC VBPU
-X0 xtia_xamp_D1 IN VSS VSS sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=9 ps=9 w=4 l=0.35
-X1 VSS IN xtia_xamp_D1 VSS sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=9 ps=9 w=4 l=0.35
+X0 xtia_xamp_D1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 pd=9 ps=9 w=4 l=0.35
+X1 VSS IN xtia_xamp_D1 VSS sky130_fd_pr__nfet_01v8_lvt ad=1 as=1 pd=9 ps=9 w=4 l=0.35
 X2 xtia_xamp_D1 VBNC OUT VSS sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=5 ps=5 w=2 l=0.35
 X3 VDDA xtia_xamp_PU OUT VDDA sky130_fd_pr__pfet_01v8 ad=1 as=1 pd=9 ps=9 w=10 l=0.25
 X4 xtia_xamp_PU IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

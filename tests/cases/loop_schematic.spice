@@ -1,6 +1,6 @@
 * Small front end in the core's hierarchy, for the gate split
 .subckt amp VDDA VSS G OUT VBNC
-XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 ad=1 as=1 pd=9 ps=9 $ input device
+XMn1 D1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=1 as=1 pd=9 ps=9 $ input device
 XMnc OUT VBNC D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=1 as=1 pd=5 ps=5
 Cw_d1 D1 VSS 5f
 .ends amp

@@ -44,7 +44,7 @@ its gate 0.15 V above a copy of Mn1's rest VGS, carries the hit's current
 from the supply once IN has fallen about 0.3 V. A PMOS pull-up at OUT, whose
 gate follows IN through a 150 fF MIM capacitor, drives OUT up while Mn1 is
 cut off, so OUT no longer slews on I1 against Cf. TOA then keeps falling
-with charge and TOT saturates at 11.9 to 22.1 ns at 60 pC, depending on
+with charge and TOT saturates at 9.8 to 18.8 ns at 60 pC, depending on
 the corner (model bench of the run below).
 
 ## Results
@@ -61,26 +61,26 @@ hysteresis code 1) unless a row says otherwise.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.568 | 1.518 (ss_cold) | extracted core | met |
-| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.551 | 0.553 (ss_hot) | extracted core | met |
-| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 33.1 | 37.3 (ss_hot) | extracted core, schematic discriminator | met |
-| tia_phase_margin at 4.4 kohm | at least 55 deg | 71.6 | 69.9 (ss_cold) | extracted core | met |
+| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.641 | 1.570 (ff_cold) | extracted core | met |
+| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.487 | 0.495 (ss_hot) | extracted core | met |
+| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 27.7 | 31.7 (ss_hot) | extracted core, schematic discriminator | met |
+| tia_phase_margin at 4.4 kohm | at least 55 deg | 75.0 | 71.3 (ss_cold) | extracted core | met |
 | function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | extracted core | met |
 | function_typical | 1 | 1 | | extracted core | met |
 | function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | extracted core | met |
-| tia_stability, every Rf and I2 code | at least 45 deg | 70.7 | 68.4 (ss_hot) | extracted core | met |
-| startup, 10 us ramp | at most 10 us | 0 | 0.07 (ss_cold) | extracted core | met |
-| power | at most 3.5 mW (tt) | 2.169 | | extracted core | met |
-| threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.048 | 0.048 (tt) | schematic | met |
+| tia_stability, every Rf and I2 code | at least 45 deg | 75.0 | 71.1 (ss_cold) | extracted core | met |
+| startup, 10 us ramp | at most 10 us | 0.03 | 0.07 (ss_hot) | extracted core | met |
+| power | at most 3.5 mW (tt) | 2.318 | | extracted core | met |
+| threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.027 | 0.027 (tt) | schematic | met |
 | time_walk_residual | at most 10 ps | | | model | not built (pending) |
 | model_agreement | at most 15 % | | | model | not built (pending) |
-| le_jitter_6fc (stretch) | at most 100 ps | 70.2 | 81.6 (ss_hot) | extracted core | met |
-| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 31.1 | 34.4 (ss_hot) | extracted core | missed, gates nothing |
+| le_jitter_6fc (stretch) | at most 100 ps | 56.5 | 66.0 (ss_hot) | extracted core | met |
+| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 26.6 | 29.6 (ss_hot) | extracted core | met |
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 (same day): zero DRC errors in KLayout's and Magic's decks, an LVS match,
-and an output noise at FOL of 0.47 to 0.56 mV over the four corners for
-the core alone with 3.4 pF at IN. It is 110.4 by 146.1 um (16,131 um2), and
+and an output noise at FOL of 0.42 to 0.50 mV over the four corners for
+the core alone with 3.4 pF at IN. It is 117.98 by 148.41 um (17,509 um2), and
 `make layout` draws it into `build/gds/core.gds` and renders
 `doc/core_layout.png`.
 
@@ -92,38 +92,41 @@ of the front end:
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 11.0 ps (ss_cold); 5.7 to 9.3 ps elsewhere | missed (pending) |
+| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 9.4 ps (ss_cold); 3.6 to 7.5 ps elsewhere | met |
 | ladder_fires, every ladder hit from 6 fC to 60 pC | 1 | 1 (every corner) | met |
-| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.137 mV (ff_cold) | met |
-| burst_toa_shift_0p2pc | -20 to 20 ps | -18.9 ps (ss_hot) | met |
-| burst_toa_shift_1pc | -20 to 20 ps | -58.8 ps (ss_hot) | missed (pending) |
-| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.31 % (code 3, ff_cold) | met |
-| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 (dc bench, schematic cells) | at least 0.25 V | 0.205 V (Cf2, ss_cold, ib 3) | missed (pending) |
-| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 2.22 us (10 ns ramp, ss_hot) | missed (pending) |
-| bias_current_startup | 30 to 100 uA | 48.6 to 73.9 uA | met |
-| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.321 to 0.485 mA | met |
-| supply current of each bench | 0.5 to 2.5 mA | 0.809 to 1.415 mA | met |
-| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.201 V (ss_cold) | met |
-| tail_margin, tail_margin_ib3 | at least 50 mV | 195 mV (ss_cold, ib 3) | met |
+| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.019 mV (ff_cold) | met |
+| burst_toa_shift_0p2pc | -20 to 20 ps | -8.1 ps (ff_cold) | met |
+| burst_toa_shift_1pc | -20 to 20 ps | -20.3 ps (ff_cold); -18.3 ps at tt | missed (pending) |
+| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.54 % (code 3, ff_cold) | met |
+| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 (dc bench, schematic cells) | at least 0.25 V | 0.293 V (Rf switches, ss_cold, ib 3) | met |
+| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 1.66 us (10 ns ramp, ss_hot) | met |
+| bias_current_startup, every bias device on VDDA | 30 to 100 uA | 57.4 to 95.2 uA | met |
+| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.349 to 0.596 mA | met |
+| supply current of each bench | 0.5 to 2.5 mA | 0.797 to 1.553 mA | met |
+| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.164 V (ss_cold) | met |
+| tail_margin, tail_margin_ib3 | at least 50 mV | 245 mV (ss_cold, ib 3) | met |
 | function_ib3 | 1 | 1 (every corner) | met |
-| hysteresis_code0 | at most 0.15 mV | 0.068 mV (ss_cold) | met |
-| hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.21 to 0.55 mV | met |
-| hysteresis_code3 | 0.5 to 1 mV | 0.60 to 0.81 mV | met |
-| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 3.9 mV | met |
+| hysteresis_code0 | at most 0.15 mV | 0.076 mV (ss_cold) | met |
+| hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.20 to 0.56 mV | met |
+| hysteresis_code3 | 0.5 to 1 mV | 0.57 to 0.83 mV | met |
+| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 7.2 mV | missed (pending) |
 
-Three rows that were met with the estimated wire loads are missed on the
-extracted core: the extracted OUT, IN and D1 carry 99, 283 and 136 fF
-against the estimated 15, 30 and 5 fF. They are on the pending list with
-their figures.
+Two own rows are missed and on the pending list with their figures and
+attempts. The TOA shift after a 1 pC hit misses by 0.3 ps at ff_cold. The
+baseline spread rose from 3.9 to 7.2 mV when Mn1 and the bias multiplier
+became lvt, which the switch overdrive needed. The extracted IN, D1 and OUT
+carry 183, 87 and 80 fF.
 
 The jitter rows are estimates, the integrated output noise divided by the
 slope at the threshold, as the specification defines them. The signoff
 report of a run (`spec/table.md` and `spec/values.csv` in its folder) holds
 every figure at every corner. `make crossings` runs the pulse, dc, loop and
 startup benches at eight crossings outside CI and writes
-`doc/crossings.rst`, misses included. The page in the repository comes from
-a run before the last circuit changes and before the core was drawn, as it
-says and as `signoff/pending` lists.
+`doc/crossings.rst`, misses included, from the extracted core of the same
+circuit as the run above. Three crossings miss a row there: the charge gain
+with ff transistors and high passives (1.445 mV/fC), and the start-up
+(2.44 us) and the loop bench's supply current (1.549 mA) at ff, 1.62 V,
+60 C. They are on the pending list.
 
 ## Sign-off and status
 
@@ -133,9 +136,8 @@ SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. The
 front end ends in SIGNOFF OPEN, which means that everything that fails is
 on the list of open items, `signoff/pending`. That list holds the model's
 two rows, the own rows missed above with their attempts in `doc/attempts/`,
-the misses of the crossings, the missed stretch row, and every part not
-built yet: the Python model, the DAC, the datasheet and the model's planted
-fault. The planted start-up fault (`tests/faults/startup_disabled.patch`)
+the misses of the crossings, and every part not built yet: the Python
+model, the DAC, the datasheet and the model's planted fault. The planted start-up fault (`tests/faults/startup_disabled.patch`)
 must fail the startup row, and the planted layout fault
 (`tests/faults/layout_switch_well_vss.patch`, the switches' p-well tapped to
 VSS) must fail LVS, in every run.
@@ -151,7 +153,7 @@ scipy, pytest and klayout from PyPI. Two commands do all the set-up:
 | `make sim` | runs the pulse bench at tt and prints firing, charge gain and TOT (about one minute) |
 | `make check` | draws the core, runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
 | `make layout` | draws the core into `build/gds/core.gds` and renders `doc/core_layout.png` |
-| `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about five minutes on four cores |
+| `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about seven minutes with `CROSSINGS_JOBS=8` on eight cores |
 
 `.ci/run` installs what is missing (make, ngspice, python3-venv), builds the
 Python environment under `build/venv` and calls `make check` with an empty
@@ -180,10 +182,10 @@ the supply.
 |---|---|---|---|---|---|
 | Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
 | I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
-| Hysteresis (HYS1 HYS0) | -0.008 to 0.068 mV | 0.21 to 0.31 mV | 0.38 to 0.55 mV | 0.60 to 0.81 mV | 1 |
+| Hysteresis (HYS1 HYS0) | 0.038 to 0.076 mV | 0.20 to 0.32 mV | 0.38 to 0.56 mV | 0.57 to 0.83 mV | 1 |
 
-Mn1 also carries the large-hit pull-up's rest current of about 60 uA, so
-its current is 0.453 mA at code 0 (tt). The hysteresis ranges span the four
+Mn1 also carries the large-hit pull-up's rest current of about 150 uA, so
+its current is 0.536 mA at code 0 (tt). The hysteresis ranges span the four
 corners. Both come from the run above.
 
 ## Files
