@@ -89,3 +89,16 @@ tt, with start-up after 1.45 us at ss_hot and 1.15 us at ss_cold (scratch
 runs of the burst and startup decks on a copy of the extracted netlist,
 2026-12-22). Kept. The sign-off run in the README gives the figures at the
 four corners.
+
+Attempt 5: 8 pF on VREF
+-----------------------
+
+With attempt 4 the sign-off run read -18.3 ps at tt, -16.3 ps at ss_hot,
+-0.4 ps at ss_cold and -20.3 ps at ff_cold, 0.3 ps outside the row
+(``signoff run signoff/frontend.toml`` on 2026-12-22, extracted core).
+What changed: the threshold filter's capacitor from 6 to 8 pF. Figure:
+-19.3 ps at ff_cold, against -20.3 ps with 6 pF in the same scratch run
+(burst deck on a copy of the extracted netlist, 2026-12-22). Not kept: it
+leaves 0.7 ps of margin for another 2 pF of MIM area, and VBNF and the
+filtered VBP line, which leave more, are the better place for the next
+attempt.
