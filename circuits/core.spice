@@ -28,7 +28,7 @@ XRPC VBPC VBPCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCPC VDDA VBPCF VDDA VDDA sky130_fd_pr__pfet_01v8 w=13 l=12 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1 pF, inverted at VSG 1.4 V
 XRNC VBNC VBNCF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 XCNC VSS VBNCF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, inverted at VGS 1.1 V
-XRN VBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=85 $ 85 kohm, 0.9 MHz with 2 pF and the gates at ff_cold
+XRN VBN VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=85 $ 85 kohm, about 0.9 MHz with 2 pF and the gates at ff_cold
 * The follower sink's gates kick VBNF during a large hit. Twice the capacitance at half the resistance keeps
 * the corner and the start-up, and halves what is left on the line 25 ns after the hit.
 XCN VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 pF, inverted at VGS 0.8 V

@@ -41,7 +41,7 @@ XMb VDDA D1 OUT VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 
 * pull-up for large hits
 * Its gate follows IN through XCpu, so a hit that cuts Mn1 off turns it on and OUT no longer waits for I1
 * to slew against Cf. At rest it adds about 150 uA to I1, which keeps TOT growing smoothly from 50 fC
-* to 1 pC and the ladder residual at ss_cold under 8 ps.
+* to 1 pC and the ladder residual at ss_cold under 10 ps on the extracted core.
 XMpu OUT PU VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ L 0.25 keeps its DIBL, and with it the gain at ff_cold, in check
 XRpu VBPU PU VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 40 ns with XCpu
 XCpu PU G sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, 0.85 of IN's step reaches the gate
