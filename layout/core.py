@@ -551,7 +551,8 @@ def build(path):
     mim_x = [2.0]
 
     # Cf2, Cf and Cpu above the input pocket, with a gap between Cf and Cpu for the IN trunk
-    pocket_top = pocket("in_pocket", ["XMcl", "XMs0", "XMs1", "XMs2"], "IN").bbox(("nwell",))[3]
+    in_pocket = pocket("in_pocket", ["XMcl", "XMs0", "XMs1", "XMs2"], "IN")
+    pocket_top = in_pocket.bbox(("nwell",))[3]
     over_pocket = []
     x = 0.5
     for name, gap in (("XCf2", 1.6), ("XCf", 5.6), ("XCpu", 0.0)):
@@ -563,8 +564,7 @@ def build(path):
     nmos = [single("XMn1"), single("XMnc"), single("XMb"), sink_array()] + small_n
     bands = [
         Band("caps", gate_cap_row + [(m, mim_x[i], 0.3) for i, m in enumerate(mims)]),
-        Band("pockets", [pocket("in_pocket", ["XMcl", "XMs0", "XMs1", "XMs2"], "IN"),
-                         pocket("fol_pocket", ["XMF"], "FOL"), filters], gaps=(6.0, 1.0)),
+        Band("pockets", [in_pocket, pocket("fol_pocket", ["XMF"], "FOL"), filters], gaps=(6.0, 1.0)),
         Band("nmos", [b.mirrored() for b in nmos]),
         Band("pmos_a", [single("XMpu"), single("XMp1c"), rows[0]] + small_p),
         Band("pmos_b", [rows[1], single("XCPC"), gate_caps("XCP_b", vbp_caps[:2])]),
