@@ -42,14 +42,18 @@ XN7 VBPC NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.25 ad=0.2175 as=0.217
 XP7 VBPC VBPC NY VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica, 10 um per 10 uA
 XP8 NY VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.32 V at tt, 0.22 V at ss_cold
 
-* clamp gate, Mn1's rest voltage plus 0.15 V
+* clamp gate, Mn1's rest voltage plus 0.1 V
 * The step is a multiplier current through the multiplier's own kind of resistor, so it holds over corners.
 XP10 VCLAMP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half VBP unit, 5 uA, for the bias cell's current row
-XRC VCLAMP NT VSS sky130_fd_pr__res_high_po w=1.41 l=124 $ 30 kohm
+* 0.15 V let the clamp leak about 1 uA into IN at ff, 1.62 V, 60 C, and FOL then waited for VCLAMPF's
+* filter at start-up.
+XRC VCLAMP NT VSS sky130_fd_pr__res_high_po w=1.41 l=82.7 $ 20 kohm, 0.1 V at 5 uA
 XN10 NT NT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.25 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of XM1's unit, Mn1's VGS at IB code 0
 
 * pull-up bias
-XN11 VBPU NG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of XM1, 10 uA
+* XN11 copies the VBN diode rather than XM1. A 0.375 um2 lvt copy of XM1 moved the pull-up's 150 uA,
+* and with it Mn1's VGS, so much that the baseline spread at tt fell from 7.2 to 4.1 mV without it.
+XN11 VBPU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBN unit, 10 uA
 XP11 VBPU VBPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a fifteenth of the pull-up, 150 uA in it at rest
 
 * second pull-up on START

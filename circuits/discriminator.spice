@@ -51,7 +51,9 @@ XMkp o3p xd o3p VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMkn o3n xe o3n VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator pair
-XMtc tc VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ 12 VBD units
+* Six units, not the twelve of the gain stages: the pair only steers its mirrors, and twelve put the
+* loop bench's supply current over 1.5 mA at ff, 1.62 V, 60 C.
+XMtc tc VBD VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 6 VBD units, 60 uA at tt
 XMcp na o3p tc tc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMcn nb o3n tc tc sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

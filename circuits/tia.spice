@@ -74,8 +74,8 @@ XMi1 RF1B RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMi2 RF1B RF1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 
 * input clamp
-* It sits in the switches' p-well, with its gate 0.15 V above IN's rest, and carries a large hit's current
-* from the supply once IN has fallen about 0.3 V. TOT then saturates above a few pC while TOA keeps falling.
+* It sits in the switches' p-well, with its gate 0.1 V above IN's rest, and carries a large hit's current
+* from the supply once IN has fallen about 0.35 V. TOT then saturates above a few pC while TOA keeps falling.
 XMcl VDDA VCLAMP IN IN sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 80 mA at 60 pC with IN near ground
 .ends tia_feedback
 

@@ -1,8 +1,8 @@
 * threshold RC filter
 .subckt vth_filter VTH VREF VSS
 
-* series resistor, about 100 kohm
-Xr VTH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.6 us with 6 pF, far below any hit rate
+* series resistor, about 200 kohm
+Xr VTH VREF VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 1.2 us with 6 pF, far below any hit rate
 
 * filter capacitor, about 6 pF
 * The discriminator's input pair kicks VREF through its gate while a large hit switches it, and what the

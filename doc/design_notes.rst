@@ -88,7 +88,7 @@ Large hits late and TOT flat above 5 pC
    ground (-3.8 V at 60 pC), Cf dragged OUT down, and TOA came up to 4.5 ns
    late at tt while TOT stopped rising. The cubic fit over the Landau sample
    left 26.5 ps at tt and 62.9 ps at ss_cold. A bias-gated input clamp
-   (lvt, 400 um, gate 0.15 V above Mn1's rest VGS) now carries the hit's
+   (lvt, 400 um, gate 0.15 V, later 0.1 V, above Mn1's rest VGS) now carries the hit's
    current from the supply, and a PMOS pull-up whose gate follows IN through
    a MIM capacitor drives OUT while Mn1 is cut off. The OUT-gated limiter is
    gone. The transistor residual is 5.6 to 8.3 ps over the corners
@@ -276,5 +276,24 @@ Bias current counted over part of the cell
 Baseline spread over its row with an lvt multiplier
    The lvt multiplier at Mn1's length and density has half the gate area of
    the regular one, and the baseline spread rose from 3.9 to 7.2 mV.
-   doc/attempts/baseline_spread.rst gives two more attempts. It is open.
+   doc/attempts/baseline_spread.rst gives the attempts; the entry on the
+   pull-up's bias below closes the row.
 
+
+Loop bench over its supply row at ff, 1.62 V, 60 C
+   The 150 uA pull-up put the loop bench at 1.549 mA at that crossing,
+   against 1.5 mA. The comparator tail, which only steers two mirrors,
+   went from 12 to 6 VBD units. doc/attempts/supply_current_crossing.rst
+   gives the figures.
+
+Start-up waited for the clamp gate at ff, 1.62 V, 60 C
+   With its gate 0.15 V above Mn1's rest VGS, the input clamp leaked about
+   1 uA into IN at rest there, so FOL settled only with VCLAMPF, 2.44 us
+   after a 10 ns ramp. The offset is now 0.1 V. doc/attempts/startup_crossing.rst
+   gives the figures.
+
+Baseline spread from the pull-up's bias
+   The pull-up's 150 uA was copied from NG by one 0.375 um2 lvt unit, and
+   its offset reached Mn1's VGS. XN11 now copies the VBN diode with a
+   2 um2 regular unit, and the spread fell from 7.2 to 4.1 mV.
+   doc/attempts/baseline_spread.rst attempt 6 gives the figures.

@@ -6,7 +6,7 @@ who had only the specification and the plan. They worked concrete cases by
 hand, with no simulation. A second reading of the plan found two more cases
 (S1 and S2). Each case below held for the plan as it was written, and each is
 answered by the circuits and benches listed. Figures quoted here come from
-``signoff run signoff/frontend.toml`` (signoff 1.6c), run on 2026-12-22
+``signoff run signoff/frontend.toml`` (signoff 1.6c), run on 2026-12-23
 after the changes for F1 to F14, with the drawn core as extracted and the
 other blocks as schematics, unless the entry says otherwise.
 
@@ -25,8 +25,8 @@ other blocks as schematics, unless the entry says otherwise.
        opens and the noise and the 4.4 kohm phase margin are lost.
      - blocks output_noise and tia_phase_margin
      - The Rf and Cf2 switches are nfet_01v8_lvt in an isolated p-well tied
-       to IN. With an lvt Mn1 their lowest overdrive is 0.354 V at ss_cold
-       with ib 0 and 0.293 V with ib 3 (see F2).
+       to IN. With an lvt Mn1 their lowest overdrive is 0.331 V at ss_cold
+       with ib 0 and 0.292 V with ib 3 (see F2).
      - pulse bench: DC transimpedance of every code (rows ``rf_code0`` to
        ``rf_code3``, within 10% of the code's nominal value with the kit
        resistor of the corner); dc bench: each switch's overdrive (rows
@@ -68,13 +68,13 @@ other blocks as schematics, unless the entry says otherwise.
      - A large hit kicks VREF through the pair's gate capacitance, and the
        200 ns filter keeps most of it when the next small hit arrives.
      - degrades margin
-     - Budget of 0.2 mV 25 ns after a 1 pC hit. With 6 pF on VREF the kick
-       is 0.014 to 0.019 mV. The following 6 fC hit moves by -0.4 to
-       -20.3 ps over the corners, 0.3 ps outside the row at ff_cold, from
-       what the filtered VBP, VBN and VREF lines keep after the hit
+     - Budget of 0.2 mV 25 ns after a 1 pC hit. With 200 kohm and 6 pF
+       on VREF the kick is 0.010 to 0.011 mV. The following 6 fC hit moves
+       by +0.3 to -17.1 ps over the corners, from what the filtered VBP,
+       VBN and VREF lines keep after the hit
        (doc/attempts/burst_toa_shift.rst).
-     - burst bench: rows ``burst_vref_kick`` (met) and
-       ``burst_toa_shift_1pc`` (pending)
+     - burst bench: rows ``burst_vref_kick`` and ``burst_toa_shift_1pc``
+       (both met)
    * - R6
      - At 20 kohm with the highest I2 at ff_cold a fixed Cf gave under 45
        degrees; the plan also had the effect of Co on Q reversed.
@@ -87,8 +87,8 @@ other blocks as schematics, unless the entry says otherwise.
      - The two-pole model gives 1.65 to 1.84 mV/fC for the real 1.5 ns
        pulse, not the 2.1 of an impulse.
      - degrades margin
-     - Gain is taken from the pulse bench at every corner. It is 1.570 to
-       1.641 mV/fC on the extracted core, lowest at ff_cold; the crossings
+     - Gain is taken from the pulse bench at every corner. It is 1.583 to
+       1.645 mV/fC on the extracted core, lowest at ss_cold; the crossings
        are in doc/crossings.rst.
      - ``charge_gain`` at every corner; on the extracted core once drawn
    * - R8
@@ -124,7 +124,7 @@ other blocks as schematics, unless the entry says otherwise.
        (F1). It is replaced by the bias-gated input clamp, which draws the
        hit's current from VDDA.
      - model bench: every ladder charge to 60 pC fires once and TOT
-       at 60 pC is 12 to 22 ns over the corners (rows ``ladder_fires``,
+       at 60 pC is 10.7 to 19.7 ns over the corners (rows ``ladder_fires``,
        ``ladder_residual``); burst bench
    * - S2
      - The follower had only VBN, so its sink could not follow the I2 code,
@@ -166,7 +166,7 @@ where a crossing is named.
        drives OUT while Mn1 is cut off. The OUT-gated limiter is removed.
        TOA keeps falling with charge while TOT saturates, and TOA at 60 pC
        is earlier than at 50 fC at every corner.
-     - rows ``ladder_residual`` (3.6 to 9.4 ps on the extracted core) and
+     - rows ``ladder_residual`` (3.9 to 9.2 ps on the extracted core) and
        ``ladder_fires``; burst bench
    * - F2
      - The switch overdrive fell under 0.25 V at ss_cold with ib 3 and at
@@ -174,9 +174,11 @@ where a crossing is named.
      - degrades margin
      - The rows are judged at ib 0 and 3. Mn1 and the bias multiplier are
        lvt at L = 0.25 um, which lowers IN by about 70 mV, the switches are
-       longer and the follower wider. The lowest overdrive is 0.293 V at
-       ss_cold with ib 3 (doc/attempts/switch_overdrive.rst). The cost is a
-       baseline spread of 7.2 mV, over its 5 mV row (pending).
+       longer and the follower wider. The lowest overdrive is 0.292 V at
+       ss_cold with ib 3 (doc/attempts/switch_overdrive.rst). The lvt
+       multiplier raised the baseline spread over its 5 mV row until the
+       pull-up's bias was moved to the VBN diode; it is 4.1 mV
+       (doc/attempts/baseline_spread.rst).
      - rows ``switch_*_overdrive`` on the dc bench; ``make crossings``
    * - F3
      - With Cf at 196 fF the planned Cf2 fault could not fail any row.
@@ -238,7 +240,7 @@ where a crossing is named.
      - The VBP line settles in 0.22 us with the gates it feeds (0.26 us at
        ib 3), and the bias charges it from a 20 uA branch. A second
        start-up pull-up and a lift on VBNF while the bias is dead bring FOL
-       within 1 mV in 1.03 to 1.66 us on the extracted core
+       within 1 mV in 0.77 to 1.43 us on the extracted core
        (doc/attempts/startup_10ns.rst).
      - rows ``startup_10ns``, ``startup_1us``
    * - F12
@@ -260,6 +262,6 @@ where a crossing is named.
      - degrades margin of tia_phase_margin
      - The loop bench reads whatever core netlist signoff supplies, now the
        extracted one, in which it finds Mn1's fingers in either diffusion
-       order. The margin is 71.3 to 78.0 degrees at 4.4 kohm.
+       order. The margin is 71.9 to 76.4 degrees at 4.4 kohm.
      - rows ``tia_phase_margin``, ``tia_stability`` on the extracted core
 

@@ -6,7 +6,7 @@ found by the pulse bench's threshold scan. Its spread over mismatch sets
 how much range the threshold DAC needs. The row asks for a standard
 deviation of at most 5 mV over the 20 mismatch samples at tt.
 
-Standing figure: 11.7 mV (``signoff run signoff/frontend.toml`` on
+Figure before the attempts: 11.7 mV (``signoff run signoff/frontend.toml`` on
 2026-12-22, schematic). The first cut read 10.4 mV, with baselines from
 0.245 to 0.278 V (``signoff sim`` of the pulse bench with 20 samples on
 2026-12-22, schematic).
@@ -134,3 +134,23 @@ current density for the constant-gm bias. Its area only grows with the
 multiplier's current, and the bias cell is already near its current row.
 Splitting the multiplier's length from Mn1's would free it, at the cost of
 the tracking of gm1 Rf over the corners, and is the next step.
+
+Attempt 6: the pull-up's bias from the VBN diode
+------------------------------------------------
+
+The pull-up's 150 uA is fifteen times XN11's current, and XN11 was a
+single lvt unit of XM1 (0.375 um2) mirrored from NG. Its offset moved the
+pull-up's current, which Mn1 carries, and with it Mn1's VGS and the
+baseline.
+
+What changed: XN11 is a VBN unit (regular nfet, 2 um by 1 um) on the VBN
+diode, which carries a VBP copy of the multiplier's current, so the
+pull-up still follows the multiplier at 10 uA. K stays at 4. Figure:
+4.13 mV (``signoff sim signoff/frontend.toml pulse --corner tt`` with 20
+samples, extracted core, 2026-12-23), every sample firing, with the changes
+of ``supply_current_crossing.rst`` attempt 2, ``startup_crossing.rst``
+attempt 2 and ``burst_toa_shift.rst`` attempt 6 in the same copy. The
+ladder residual at ss_cold went from 9.94 to 9.23 ps and the TOA shift
+after a 1 pC hit at ff_cold from -19.1 to -17.1 ps against the same copy
+without this change (``signoff sim`` of the model and burst benches,
+extracted core, 2026-12-23). Kept; the row is met.

@@ -102,3 +102,21 @@ What changed: the threshold filter's capacitor from 6 to 8 pF. Figure:
 leaves 0.7 ps of margin for another 2 pF of MIM area, and VBNF and the
 filtered VBP line, which leave more, are the better place for the next
 attempt.
+
+Attempt 6: 200 kohm in the threshold filter
+-------------------------------------------
+
+What changed: the threshold filter's resistor from 100 to 200 kohm with
+its 6 pF, which halves what the resistor lets onto VREF while a large hit
+holds the line and puts the filter's time constant at 1.2 us. Figure at
+ff_cold: -20.11 ps before and -19.08 ps after, with a VREF kick of
+0.011 mV, on a copy that also held the comparator tail of
+``supply_current_crossing.rst`` attempt 2 and the clamp offset of
+``startup_crossing.rst`` attempt 2 (scratch run of the burst deck at
+ff_cold, and ``signoff sim`` of the burst bench at ff_cold, extracted core,
+2026-12-23). With 8 pF instead of 6 pF it read -18.47 ps on the scratch
+deck. With the pull-up's bias of ``baseline_spread.rst`` attempt 6 as well,
+the burst bench read -17.15 ps at ff_cold (``signoff sim`` of the burst
+bench at ff_cold, extracted core, 2026-12-23). Kept with 6 pF; the
+threshold scan now takes 2.6 instead of 2.2 us to settle at ff_cold, and
+the README gives the figures of the sign-off run at the four corners.

@@ -23,16 +23,16 @@ described in `doc/porting.rst`.
    INJ ----||                                                               [ 3 gain stages ]--[ comparator ]--[ buffer ]-- OUT
                   [ bias: beta multiplier on res_high_po, start-up, mirrors ]          ^      HYS1 HYS0      (VDDD)
                      VBP VBPC VBNC VBPU VCLAMP -> TIA, VBN -> follower, VBD -> discr.  |
-   VTH ---[ vth_filter: 100 kohm, 2 pF ]-- VREF ---------------------------------------+
+   VTH ---[ vth_filter: 200 kohm, 6 pF ]-- VREF ---------------------------------------+
 ```
 
 The technique that sets the design apart is in the bias block: Mn1's
 current comes from a beta multiplier built on the same res_high_po as the
 feedback resistor, with a unit device at Mn1's length and current density.
 Mn1's gm then follows that resistor, so the loop gain gm1·Rf is a ratio of
-resistors and stays between 34.1 and 35.4 at the four corners (dc bench of
+resistors and stays between 38.1 and 40.9 at the four corners (dc bench of
 the run below, `doc/porting.rst`), while the phase margin at 4.4 kohm
-stays between 69.9 and 72.7 degrees (loop bench of the same run, on the
+stays between 71.9 and 76.4 degrees (loop bench of the same run, on the
 extracted core).
 
 ## Large hits
@@ -40,17 +40,17 @@ extracted core).
 The Landau tail reaches tens of picocoulombs, and such a hit must still fire
 once and early, with a TOT from which its TOA follows. Two devices keep the
 TIA in its loop for any hit up to 60 pC. An lvt clamp from VDDA to IN, with
-its gate 0.15 V above a copy of Mn1's rest VGS, carries the hit's current
-from the supply once IN has fallen about 0.3 V. A PMOS pull-up at OUT, whose
+its gate 0.1 V above a copy of Mn1's rest VGS, carries the hit's current
+from the supply once IN has fallen about 0.35 V. A PMOS pull-up at OUT, whose
 gate follows IN through a 150 fF MIM capacitor, drives OUT up while Mn1 is
 cut off, so OUT no longer slews on I1 against Cf. TOA then keeps falling
-with charge and TOT saturates at 9.8 to 18.8 ns at 60 pC, depending on
+with charge and TOT saturates at 10.7 to 19.7 ns at 60 pC, depending on
 the corner (model bench of the run below).
 
 ## Results
 
 Every figure below comes from `signoff run signoff/frontend.toml`
-(signoff 1.6c), run on 2026-12-22. The core (TIA, follower, Cinj and the
+(signoff 1.6c), run on 2026-12-23. The core (TIA, follower, Cinj and the
 bias-line filters) is drawn by `layout/core.py` and simulated as Magic
 extracts it, with its capacitance. The bias, threshold filter and
 discriminator are simulated from their schematics with estimated wire
@@ -61,21 +61,21 @@ hysteresis code 1) unless a row says otherwise.
 
 | Row | Limit | tt | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.641 | 1.570 (ff_cold) | extracted core | met |
-| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.487 | 0.495 (ss_hot) | extracted core | met |
-| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 27.7 | 31.7 (ss_hot) | extracted core, schematic discriminator | met |
-| tia_phase_margin at 4.4 kohm | at least 55 deg | 75.0 | 71.3 (ss_cold) | extracted core | met |
+| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.645 | 1.583 (ss_cold) | extracted core | met |
+| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.488 | 0.494 (ss_hot) | extracted core | met |
+| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 27.8 | 31.6 (ss_hot) | extracted core, schematic discriminator | met |
+| tia_phase_margin at 4.4 kohm | at least 55 deg | 74.2 | 71.9 (ss_cold) | extracted core | met |
 | function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | extracted core | met |
 | function_typical | 1 | 1 | | extracted core | met |
 | function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | extracted core | met |
-| tia_stability, every Rf and I2 code | at least 45 deg | 75.0 | 71.1 (ss_cold) | extracted core | met |
-| startup, 10 us ramp | at most 10 us | 0.03 | 0.07 (ss_hot) | extracted core | met |
-| power | at most 3.5 mW (tt) | 2.318 | | extracted core | met |
+| tia_stability, every Rf and I2 code | at least 45 deg | 74.2 | 71.9 (ss_cold) | extracted core | met |
+| startup, 10 us ramp | at most 10 us | 0.03 | 0.05 (ss_cold, ss_hot) | extracted core | met |
+| power | at most 3.5 mW (tt) | 2.188 | | extracted core | met |
 | threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.027 | 0.027 (tt) | schematic | met |
 | time_walk_residual | at most 10 ps | | | model | not built (pending) |
 | model_agreement | at most 15 % | | | model | not built (pending) |
-| le_jitter_6fc (stretch) | at most 100 ps | 56.5 | 66.0 (ss_hot) | extracted core | met |
-| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 26.6 | 29.6 (ss_hot) | extracted core | met |
+| le_jitter_6fc (stretch) | at most 100 ps | 56.7 | 65.7 (ss_hot) | extracted core | met |
+| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 26.6 | 29.5 (ss_hot) | extracted core | met |
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 (same day): zero DRC errors in KLayout's and Magic's decks, an LVS match,
@@ -92,30 +92,30 @@ of the front end:
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
-| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 9.4 ps (ss_cold); 3.6 to 7.5 ps elsewhere | met |
+| ladder_residual, cubic fit of TOA on TOT over the Landau sample, transistor ladder | at most 10 ps | 9.2 ps (ss_cold); 3.9 to 8.2 ps elsewhere | met |
 | ladder_fires, every ladder hit from 6 fC to 60 pC | 1 | 1 (every corner) | met |
-| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.019 mV (ff_cold) | met |
-| burst_toa_shift_0p2pc | -20 to 20 ps | -8.1 ps (ff_cold) | met |
-| burst_toa_shift_1pc | -20 to 20 ps | -20.3 ps (ff_cold); -18.3 ps at tt | missed (pending) |
-| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.54 % (code 3, ff_cold) | met |
-| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 (dc bench, schematic cells) | at least 0.25 V | 0.293 V (Rf switches, ss_cold, ib 3) | met |
-| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 1.66 us (10 ns ramp, ss_hot) | met |
-| bias_current_startup, every bias device on VDDA | 30 to 100 uA | 57.4 to 95.2 uA | met |
-| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.349 to 0.596 mA | met |
-| supply current of each bench | 0.5 to 2.5 mA | 0.797 to 1.553 mA | met |
-| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.164 V (ss_cold) | met |
-| tail_margin, tail_margin_ib3 | at least 50 mV | 245 mV (ss_cold, ib 3) | met |
+| burst_fires, burst_vref_kick | 1; at most 0.2 mV | 1; 0.011 mV (ss_hot) | met |
+| burst_toa_shift_0p2pc | -20 to 20 ps | -7.2 ps (ss_hot) | met |
+| burst_toa_shift_1pc | -20 to 20 ps | -17.1 ps (ff_cold); -16.9 ps at tt | met |
+| rf_code0 to rf_code3, DC transimpedance against nominal | within 10 % | -2.45 % (code 3, ff_cold) | met |
+| switch_rf0, switch_rf1, switch_cf2 overdrive, ib 0 and 3 (dc bench, schematic cells) | at least 0.25 V | 0.292 V (Rf switches, ss_cold, ib 3) | met |
+| startup_10ns, startup_1us, FOL within 1 mV | at most 2 us | 1.43 us (10 ns ramp, ss_hot) | met |
+| bias_current_startup, every bias device on VDDA | 30 to 100 uA | 57.8 to 93.8 uA | met |
+| mn1_current (dc bench) | 0.2 to 1.0 mA | 0.354 to 0.575 mA | met |
+| supply current of each bench | 0.5 to 2.5 mA | 0.768 to 1.404 mA | met |
+| sink_vds, sink_vds_ib3 | at least 0.15 V | 0.165 V (ss_cold) | met |
+| tail_margin, tail_margin_ib3 | at least 50 mV | 244 mV (ss_cold, ib 3) | met |
 | function_ib3 | 1 | 1 (every corner) | met |
-| hysteresis_code0 | at most 0.15 mV | 0.076 mV (ss_cold) | met |
+| hysteresis_code0 | at most 0.15 mV | 0.067 mV (ss_cold) | met |
 | hysteresis_code1, hysteresis_code2 | 0.15 to 1 mV | 0.20 to 0.56 mV | met |
-| hysteresis_code3 | 0.5 to 1 mV | 0.57 to 0.83 mV | met |
-| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 7.2 mV | missed (pending) |
+| hysteresis_code3 | 0.5 to 1 mV | 0.56 to 0.83 mV | met |
+| baseline_spread, sigma over 20 mismatch samples at tt | at most 5 mV | 4.1 mV | met |
 
-Two own rows are missed and on the pending list with their figures and
-attempts. The TOA shift after a 1 pC hit misses by 0.3 ps at ff_cold. The
-baseline spread rose from 3.9 to 7.2 mV when Mn1 and the bias multiplier
-became lvt, which the switch overdrive needed. The extracted IN, D1 and OUT
-carry 183, 87 and 80 fF.
+Every own row is met at the four corners. The baseline spread came back
+under its row once the pull-up's bias copied the VBN diode instead of a
+single lvt unit of the multiplier, and the TOA shift after a 1 pC hit once
+the threshold filter's resistor went to 200 kohm (`doc/attempts/`). The
+extracted IN, D1 and OUT carry 183, 87 and 80 fF.
 
 The jitter rows are estimates, the integrated output noise divided by the
 slope at the threshold, as the specification defines them. The signoff
@@ -123,10 +123,10 @@ report of a run (`spec/table.md` and `spec/values.csv` in its folder) holds
 every figure at every corner. `make crossings` runs the pulse, dc, loop and
 startup benches at eight crossings outside CI and writes
 `doc/crossings.rst`, misses included, from the extracted core of the same
-circuit as the run above. Three crossings miss a row there: the charge gain
-with ff transistors and high passives (1.445 mV/fC), and the start-up
-(2.44 us) and the loop bench's supply current (1.549 mA) at ff, 1.62 V,
-60 C. They are on the pending list.
+circuit as the run above (`make crossings` on 2026-12-23). One crossing
+misses a row there: the charge gain with ff transistors and high passives
+reads 1.449 mV/fC against 1.5. Four recorded attempts each cost the ladder
+residual at ss_cold, so it stays on the pending list with that figure.
 
 ## Sign-off and status
 
@@ -135,9 +135,9 @@ corner and holds each figure to its limit. Only a run that ends in
 SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. The
 front end ends in SIGNOFF OPEN, which means that everything that fails is
 on the list of open items, `signoff/pending`. That list holds the model's
-two rows, the own rows missed above with their attempts in `doc/attempts/`,
-the misses of the crossings, and every part not built yet: the Python
-model, the DAC, the datasheet and the model's planted fault. The planted start-up fault (`tests/faults/startup_disabled.patch`)
+two rows, the charge gain at one crossing with its attempts in
+`doc/attempts/`, and every part not built yet: the Python model, the DAC,
+the datasheet and the model's planted fault. The planted start-up fault (`tests/faults/startup_disabled.patch`)
 must fail the startup row, and the planted layout fault
 (`tests/faults/layout_switch_well_vss.patch`, the switches' p-well tapped to
 VSS) must fail LVS, in every run.
@@ -182,10 +182,10 @@ the supply.
 |---|---|---|---|---|---|
 | Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
 | I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
-| Hysteresis (HYS1 HYS0) | 0.038 to 0.076 mV | 0.20 to 0.32 mV | 0.38 to 0.56 mV | 0.57 to 0.83 mV | 1 |
+| Hysteresis (HYS1 HYS0) | 0.016 to 0.067 mV | 0.20 to 0.32 mV | 0.37 to 0.56 mV | 0.56 to 0.83 mV | 1 |
 
 Mn1 also carries the large-hit pull-up's rest current of about 150 uA, so
-its current is 0.536 mA at code 0 (tt). The hysteresis ranges span the four
+its current is 0.529 mA at code 0 (tt). The hysteresis ranges span the four
 corners. Both come from the run above.
 
 ## Files
