@@ -52,7 +52,7 @@ XN10 NT NT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.25 ad=0.2175 as=0.2175
 
 * pull-up bias
 * XN11 copies the VBN diode rather than XM1. A 0.375 um2 lvt copy of XM1 moved the pull-up's 150 uA,
-* and with it Mn1's VGS, so much that the baseline spread at tt fell from 7.2 to 4.1 mV without it.
+* and with it Mn1's VGS; with this copy the baseline spread at tt read 4.1 mV, against 7.2 mV before.
 XN11 VBPU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBN unit, 10 uA
 XP11 VBPU VBPU VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a fifteenth of the pull-up, 150 uA in it at rest
 

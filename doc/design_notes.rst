@@ -88,8 +88,8 @@ Large hits late and TOT flat above 5 pC
    ground (-3.8 V at 60 pC), Cf dragged OUT down, and TOA came up to 4.5 ns
    late at tt while TOT stopped rising. The cubic fit over the Landau sample
    left 26.5 ps at tt and 62.9 ps at ss_cold. A bias-gated input clamp
-   (lvt, 400 um, gate 0.15 V, later 0.1 V, above Mn1's rest VGS) now carries the hit's
-   current from the supply, and a PMOS pull-up whose gate follows IN through
+   (lvt, 400 um, gate 0.15 V, later 0.1 V, above Mn1's rest VGS) now
+   carries the hit's current from the supply, and a PMOS pull-up whose gate follows IN through
    a MIM capacitor drives OUT while Mn1 is cut off. The OUT-gated limiter is
    gone. The transistor residual is 5.6 to 8.3 ps over the corners
    (``signoff run signoff/frontend.toml`` on 2026-12-22, schematic).
@@ -279,7 +279,6 @@ Baseline spread over its row with an lvt multiplier
    doc/attempts/baseline_spread.rst gives the attempts; the entry on the
    pull-up's bias below closes the row.
 
-
 Loop bench over its supply row at ff, 1.62 V, 60 C
    The 150 uA pull-up put the loop bench at 1.549 mA at that crossing,
    against 1.5 mA. The comparator tail, which only steers two mirrors,
@@ -289,11 +288,12 @@ Loop bench over its supply row at ff, 1.62 V, 60 C
 Start-up waited for the clamp gate at ff, 1.62 V, 60 C
    With its gate 0.15 V above Mn1's rest VGS, the input clamp leaked about
    1 uA into IN at rest there, so FOL settled only with VCLAMPF, 2.44 us
-   after a 10 ns ramp. The offset is now 0.1 V. doc/attempts/startup_crossing.rst
-   gives the figures.
+   after a 10 ns ramp. The offset is now 0.1 V.
+   doc/attempts/startup_crossing.rst gives the figures.
 
 Baseline spread from the pull-up's bias
    The pull-up's 150 uA was copied from NG by one 0.375 um2 lvt unit, and
    its offset reached Mn1's VGS. XN11 now copies the VBN diode with a
-   2 um2 regular unit, and the spread fell from 7.2 to 4.1 mV.
+   2 um2 regular unit, and the spread read 4.1 mV against 7.2 mV, with the
+   other changes of the same day in the circuit.
    doc/attempts/baseline_spread.rst attempt 6 gives the figures.

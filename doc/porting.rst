@@ -23,15 +23,14 @@ the lvt threshold is near its lowest. Its threshold is 0.573 V at tt and
 IN and OUT rest at Mn1's VGS, 0.687 V at tt and 0.711 V at ss_cold (0.750 V
 with ib 3). The PMOS cascode load then has about 0.9 V between OUT and VDDA
 at ss_cold, shared by a source and a cascode. The NMOS cascode holds Mn1's
-drain between 0.184 and 0.272 V over the corners and IB codes.
+drain between 0.184 and 0.272 V over the corners, at ib 0 and 3.
 
 ETROC0 used a PMOS source follower. Here the discriminator's input pair is
 PMOS, and a PMOS pair with its |VGS| near 1 V can take an input only a few
 hundred millivolts above ground at 1.62 V. The follower is therefore an
 nfet_01v8_lvt with its body on its source, which shifts OUT down to a FOL
 baseline of 0.165 V (ss_cold) to 0.309 V (ff_cold), as the pulse bench's
-threshold scan finds it. Its sink keeps that VDS,
-and the pair's tail keeps at least 244 mV above its VDSAT (ss_cold, ib 3).
+threshold scan finds it. Its sink keeps that VDS, and the pair's tail keeps at least 244 mV above its VDSAT (ss_cold, ib 3).
 Because Mn1's VGS, and with it FOL, rises with its current, the I2 steps
 above the default were made smaller and the follower sink follows the IB
 code.
