@@ -62,6 +62,14 @@ crossings: $(VENV)/done $(GDS)
 	done
 	$(PYTHON) crossings/generate.py write $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
 
+# datasheet tables and plots, and the README's results, from the last sign-off run
+DATASHEET_RUN ?= build/signoff/frontend
+DATASHEET_CORE ?= build/signoff/core
+
+.PHONY: datasheet
+datasheet: $(VENV)/done
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN) --core $(DATASHEET_CORE)
+
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending

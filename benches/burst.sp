@@ -18,10 +18,10 @@ Cload OUT 0 20f
 .control
 set mid = "$&half_swing"
 
-* bisect for the threshold at which OUT switches, to about 1 mV
+* bisect for the threshold at which OUT switches, to about 1 uV
 set scan_low = 0.05
 set scan_high = 0.75
-repeat 10
+repeat 20
   let middle = ($scan_low + $scan_high) / 2
   set middle = "$&middle"
   alter v.xvth.vlevel dc = $middle
@@ -33,14 +33,14 @@ repeat 10
   end
 end
 
-* ramp VREF up 6 mV and back through that point, as the pulse bench does
-let start = ($scan_low + $scan_high) / 2 - 3m
+* ramp VREF up 8 mV and back through that point, as the pulse bench does
+let start = ($scan_low + $scan_high) / 2 - 4m
 alter v.xvth.vlevel dc = $&start
-alter @v.xvth.vscan[pulse] = [ 0 6m 0.2u 3u 3u 1n 10u ]
+alter @v.xvth.vscan[pulse] = [ 0 8m 0.2u 3u 3u 1u 10u ]
 save v(out) v(xfe.vref)
-tran 2n 6.4u 0 5n
+tran 2n 9u 0 5n
 meas tran t_up when v(out)=$mid fall=1
-meas tran t_down when v(out)=$mid rise=1
+meas tran t_down when v(out)=$mid rise=last
 meas tran switch_up find v(xfe.vref) at=t_up
 meas tran switch_down find v(xfe.vref) at=t_down
 let baseline_v = (switch_up + switch_down) / 2

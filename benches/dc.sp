@@ -1,32 +1,19 @@
 * Front end: DC table of the schematic cells
 .include $ROOT/benches/board.spice
-
-* front end built from the schematic leaf cells, with the instance names of
-* frontend and core, so that the device probes below hold once the core is
-* drawn and extracted
-* The bias-line filters and Cinj carry no DC current, so they are left out.
-.subckt core_cells VDDA VSS IN FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN VBPU VCLAMP
-Xtia VDDA VSS IN OUT RF1 RF0 IB1 IB0 VBP VBPC VBNC VBPU VCLAMP tia
-Xfol VDDA VSS OUT FOL VBN IB1 IB0 follower
-.ends core_cells
-
-.subckt frontend_cells VDDA VDDD VSS IN VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0
-Xbias VDDA VSS VBP VBPC VBNC VBN VBD VCLAMP VBPU bias
-Xcore VDDA VSS IN FOL RF1 RF0 IB1 IB0 VBP VBPC VBNC VBN VBPU VCLAMP core_cells
-Xvth VTH VREF VSS vth_filter
-Xdisc VDDA VDDD VSS FOL VREF OUT HYS1 HYS0 VBD discriminator
-.ends frontend_cells
+.include $ROOT/benches/schematic_frontend.spice
 
 .param rf=2 ib=0 hys=1
 .csparam rf_code={rf}
 .csparam bit_level={vdd}
 
-Xfe VDDA VDDD 0 IN VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0 frontend_cells
+Xfe VDDA VDDB VDDD 0 IN INJ VTH OUT RF1 RF0 IB1 IB0 HYS1 HYS0 frontend_cells
 Xvdda VDDA rail
+Xvddb VDDB rail
 Xvddd VDDD rail
 Xset RF1 RF0 IB1 IB0 HYS1 HYS0 settings rf={rf} ib={ib} hys={hys}
 Xsensor IN 0 sensor
 Xvth VTH threshold level=0.3
+Xinj INJ injection
 Cload OUT 0 20f
 
 * test current out of IN for Rf
@@ -102,14 +89,39 @@ echo "gm1_rf = $&gm1_rf"
 alter itest dc = 0
 
 * take the idle currents from a short transient
-save i(v.xvdda.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(v.xvdda.vsource) i(v.xvddb.vsource) i(v.xvddd.vsource) @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20p 10n
 meas tran idda_a avg i(v.xvdda.vsource) from=5n to=10n
 meas tran iddd_a avg i(v.xvddd.vsource) from=5n to=10n
+meas tran iddb_a avg i(v.xvddb.vsource) from=5n to=10n
 meas tran imn1_a avg @m.xfe.xcore.xtia.xamp.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] from=5n to=10n
-let idd_ma = -(idda_a + iddd_a) * 1k
+let idd_ma = -(idda_a + iddb_a + iddd_a) * 1k
 let imn1_ma = imn1_a * 1k
+let bias_ua = -iddb_a * 1e6
 echo "idd_ma = $&idd_ma"
 echo "imn1_ma = $&imn1_ma"
+echo "bias_ua = $&bias_ua"
+
+* bias current at both ends of the supply range, same process and temperature
+* Every rail moves together. The setting bits stay at the corner's level, which
+* the bias cell does not see.
+set bias_corner = "$&bias_ua"
+alter v.xvdda.vsource dc = 1.62
+alter v.xvddb.vsource dc = 1.62
+alter v.xvddd.vsource dc = 1.62
+tran 20p 10n
+meas tran iddb_low avg i(v.xvddb.vsource) from=5n to=10n
+let bias_1v62_ua = -iddb_low * 1e6
+set bias_low = "$&bias_1v62_ua"
+echo "bias_1v62_ua = $&bias_1v62_ua"
+alter v.xvdda.vsource dc = 1.98
+alter v.xvddb.vsource dc = 1.98
+alter v.xvddd.vsource dc = 1.98
+tran 20p 10n
+meas tran iddb_high avg i(v.xvddb.vsource) from=5n to=10n
+let bias_1v98_ua = -iddb_high * 1e6
+echo "bias_1v98_ua = $&bias_1v98_ua"
+let bias_supply_sensitivity_pct = (bias_1v98_ua - $bias_low) / $bias_corner * 100
+echo "bias_supply_sensitivity_pct = $&bias_supply_sensitivity_pct"
 .endc
 .end

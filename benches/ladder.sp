@@ -57,11 +57,20 @@ alter @v.xvth.vscan[pulse] = [ 0 0 0 1u 1u 1n 10u ]
 let threshold_v = baseline_v + 5m
 alter v.xvth.vlevel dc = $&threshold_v
 echo "threshold_v = $&threshold_v"
+
+* thresholds one step either side, kept as variables past destroy
+let vth_below = threshold_v - @STEP@
+let vth_above = threshold_v + @STEP@
+set vth_below = "$&vth_below"
+set vth_above = "$&vth_above"
 destroy all
 delete all
 
 * hits, one a transient, each written on its own
 save v(xfe.fol) v(out) i(v.xvdda.vsource) i(v.xvddd.vsource)
 @HITS@
+
+* 15 fC either side of the threshold
+@STEPS@
 .endc
 .end

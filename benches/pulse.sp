@@ -55,13 +55,13 @@ end
 alter itest dc = 0
 reset
 
-* bisect for the threshold at which OUT switches, to about 1 mV
+* bisect for the threshold at which OUT switches, to about 1 uV
 * Operating points are used here only away from the switching point,
 * because ngspice's DC sweeps in the kit's compatibility mode do not
 * follow a branch and so cannot show the hysteresis.
 set scan_low = 0.05
 set scan_high = 0.75
-repeat 10
+repeat 20
   let middle = ($scan_low + $scan_high) / 2
   set middle = "$&middle"
   alter v.xvth.vlevel dc = $middle
@@ -73,24 +73,28 @@ repeat 10
   end
 end
 
-* ramp VREF up 6 mV and back through that point, as the chip's scan does
-let start = ($scan_low + $scan_high) / 2 - 3m
+* ramp VREF up 8 mV and back through that point, as the chip's scan does
+* The filter lags VREF by 1.2 us. A 6 mV triangle reached only 4 mV at VREF and
+* missed the upper switching point at hysteresis code 3 at one crossing, so the
+* ramp holds 1 us at its top and the record runs until VREF is back down.
+* The post takes the baseline and hysteresis from scan.raw. At hysteresis code 0
+* OUT can toggle again within 10 ns of a slow crossing, so the first flip of each
+* ramp is the switching point, never a later edge.
+let start = ($scan_low + $scan_high) / 2 - 4m
 alter v.xvth.vlevel dc = $&start
-alter @v.xvth.vscan[pulse] = [ 0 6m 0.2u 3u 3u 1n 10u ]
+alter @v.xvth.vscan[pulse] = [ 0 8m 0.2u 3u 3u 1u 10u ]
 save v(out) v(xfe.vref)
-tran 2n 6.4u 0 5n
+tran 2n 9u 0 5n
+write scan.raw
 meas tran t_up when v(out)=$mid fall=1
-meas tran t_down when v(out)=$mid rise=1
+meas tran t_down when v(out)=$mid rise=last
 meas tran switch_up find v(xfe.vref) at=t_up
 meas tran switch_down find v(xfe.vref) at=t_down
-let baseline_v = (switch_up + switch_down) / 2
-let hysteresis_mv = (switch_up - switch_down) * 1k
-echo "baseline_v = $&baseline_v"
-echo "hysteresis_mv = $&hysteresis_mv"
+let scan_level_v = (switch_up + switch_down) / 2
 alter @v.xvth.vscan[pulse] = [ 0 0 0 1u 1u 1n 10u ]
 
-* hits with the threshold 5 mV above the baseline
-let threshold = baseline_v + 5m
+* hits with the threshold 5 mV above the switching level
+let threshold = scan_level_v + 5m
 alter v.xvth.vlevel dc = $&threshold
 save v(out) v(xfe.fol) v(in) v(xfe.vref) i(v.xvdda.vsource) i(v.xvddd.vsource)
 tran 5p 60n

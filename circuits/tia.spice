@@ -25,10 +25,10 @@ XMp4 D1 GB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=270 l=1 nf=27 ad=40.6 as=40.6 pd
 * switch the group gates between VBP and VDDA
 * The bit itself turns the pass device on and the pull-up off, so no inverter is needed, and no switch
 * sits in the units' drains where it would load the cascode node.
-XMg0 GB0 IB0 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
-XMh0 GB0 IB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
-XMg1 GB1 IB1 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
-XMh1 GB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
+XMg0 GB0 IB0 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh0 GB0 IB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1 GB1 IB1 VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMh1 GB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slew booster
 * It is off at rest, with its gate 0.4 V below its source. When a large hit cuts Mn1 off, D1 flies up and this
@@ -62,16 +62,16 @@ XR2 OUT N1 VSS sky130_fd_pr__res_high_po w=0.69 l=16.28 $ 7.97 kohm branch with 
 XMs1 N1 RF1 IN IN sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ under 2% of its branch at ss_cold, L 0.6 as XMs0
 
 * feedback capacitors
-* Cf is 160 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
+* Cf is 155 fF rather than 20 to 30 fF. It lowers the noise faster than the slope, so the jitter improves,
 * and its zero lifts the 4.4 kohm phase margin. The cost is charge gain, whose margin is smallest at ss_cold
 * and at ff with high passives.
-XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57 $ 160 fF, the charge gain's margin on the extracted core
+XCf OUT IN sky130_fd_pr__cap_mim_m3_1 w=8.43 l=8.43 $ 155 fF, for the charge gain at ff with high passives on the extracted core
 XCf2 OUT N2 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 XMs2 N2 RF1B IN IN sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ L 1 for 37 mV of threshold, its gate area is small
 
 * connect Cf2 while RF1 is low
-XMi1 RF1B RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XMi2 RF1B RF1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMi1 RF1B RF1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi2 RF1B RF1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * input clamp
 * It sits in the switches' p-well, with its gate 0.1 V above IN's rest, and carries a large hit's current

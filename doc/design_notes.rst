@@ -53,6 +53,26 @@ Start-up device left on with an lvt multiplier
    and raised Mn1's current by 29%. XS2 is lvt now, like the device whose
    VGS drives it.
 
+Bias current following the supply
+   From 1.62 to 1.98 V the bias cell's current rose 17 to 27%, because
+   XM2's drain was VBP, which follows VDDA, while XM1's drain was its own
+   gate, and an L of 0.25 um has a large DIBL. Two NMOS cascodes on VBNC now
+   hold both drains at the same 0.24 to 0.34 V. What was left came from
+   copies of XM1 whose drains sit on PMOS diodes (XN4 for VBD, XN7 for
+   VBPC) and from the start-up pull-up XS5, which drew 1 to 3 uA through
+   XS2 once running. XN4 and XN11 are cascoded VBN units, XN7 is a long VBN
+   copy, and XS5's gate is on VBNC. The change over the supply range is
+   3.5 to 4.1% at the four corners (``signoff sim`` of the dc bench on a
+   scratch copy, 2026-12-23, schematic cells).
+
+Cascoded multiplier held dead
+   With the cascodes gated by VBNC, XS2 still watched NG. At power-up XP1's
+   leakage lifted NG to 0.76 V while VBNC was 0.08 V, so the cascodes were
+   off and no current flowed, and XS2 held the start-up off. FOL ended
+   0.42 V from its operating point at every corner (``signoff sim`` of the
+   startup bench on a scratch copy, 2026-12-23). XS2 now watches VBNC, which
+   rises only once VBP is pulled down, and start-up takes 0.8 to 1.7 us.
+
 TIA
 ---
 
@@ -297,3 +317,24 @@ Baseline spread from the pull-up's bias
    2 um2 regular unit, and the spread read 4.1 mV against 7.2 mV, with the
    other changes of the same day in the circuit.
    doc/attempts/baseline_spread.rst attempt 6 gives the figures.
+
+Hysteresis code 0 read negative
+   At hysteresis code 0 a slow threshold scan can make OUT toggle again
+   within 10 ns of its first flip. The pulse bench took the first rise of
+   OUT as the switching point on the way down, and at ff with high passives
+   that was the spurious rise 7 ns after the fall on the way up, so the
+   ramp's own slope read as -0.012 mV of hysteresis. The post now takes
+   the first flip on each side of VREF's peak from ``scan.raw`` and prints
+   the number of OUT edges on each side. On the same circuit it reads
+   +0.075 mV with three edges on the way up (``signoff sim
+   crossings/crossings.toml pulse --corner ff_high_passives --at hys=0``
+   on a copy of the landed circuits, 2026-12-23).
+
+Noise shares read zero on the extracted core
+   Extraction renumbers the core's devices, so no device of the extracted
+   core matched Mn1's group, and its share read 0% while the bias group
+   took 98.9%. The noise bench now holds a second copy of the front end
+   built from the schematic leaf cells and the bias-line filters, which
+   moved into a cell of their own, and takes the shares from that copy. A
+   group that matches no device fails the bench.
+

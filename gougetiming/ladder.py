@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import landau, rawfile, waveform
+from . import rawfile, waveform
 from .waveform import MeasureError
 
 TEMPLATE = Path("benches/ladder.sp")
@@ -24,6 +24,13 @@ SETTINGS = (("rf", 2), ("ib", 0), ("hys", 1))
 
 HIT_TIME = 10e-9
 MAX_STEP = 10e-12
+# 15 fC with VTH one step either side of the threshold, for dTOA/dVTH
+STEP_FC = 15.0
+STEP_MV = 1.0
+STEP_SIDES = ("below", "above")
+STEP_MAX_STEP = 5e-12
+# The step runs need only the leading edge and a clean recovery, so they stop 30 ns after the hit.
+STEP_RECORD_END = 40e-9
 REFERENCE_FC = 50.0
 IDLE = (2e-9, HIT_TIME - 0.5e-9)
 QUIET = 10e-9
@@ -78,7 +85,11 @@ def levels_to_include(netlist_text, root):
     return [root / path for name, path in LEVELS if name not in defined]
 
 
-def hit_commands(charge_fc):
+def step_raw_name(side):
+    return f"ladder_{label(STEP_FC)}fc_{side}.raw"
+
+
+def hit_commands(charge_fc, raw=None, max_step=MAX_STEP, end=None):
     """Control lines of one hit: triangle of 500 ps rise and 1 ns fall out of IN."""
     peak = charge_fc * 1e-15 / 0.75e-9
     start = HIT_TIME
@@ -86,10 +97,17 @@ def hit_commands(charge_fc):
     return "\n".join((
         f"* {charge_fc:g} fC",
         f"alter @i.xsensor.isignal[pwl] = {source}",
-        f"tran {MAX_STEP:.3g} {record_end(charge_fc):.6g}",
-        f"write {raw_name(charge_fc)} {' '.join(SAVED)}",
+        f"tran {max_step:.3g} {end or record_end(charge_fc):.6g}",
+        f"write {raw or raw_name(charge_fc)} {' '.join(SAVED)}",
         "destroy all",
     ))
+
+
+def step_commands(side):
+    """The 15 fC hit with VTH one step below or above the threshold, on a finer time step."""
+    return "\n".join((f"* threshold {STEP_MV:g} mV {side}",
+                      f"alter v.xvth.vlevel dc = $vth_{side}",
+                      hit_commands(STEP_FC, step_raw_name(side), STEP_MAX_STEP, STEP_RECORD_END)))
 
 
 def settings():
@@ -108,6 +126,8 @@ def deck_text(template, root, header, netlist, charges, codes):
         "@IB@": str(codes["ib"]),
         "@HYS@": str(codes["hys"]),
         "@HITS@": "\n\n".join(hit_commands(charge) for charge in charges),
+        "@STEP@": f"{STEP_MV:g}m",
+        "@STEPS@": "\n\n".join(step_commands(side) for side in STEP_SIDES),
     }
     text = template
     for field, value in fields.items():
@@ -179,6 +199,22 @@ def measure_ladder(folder, charges, level):
         toa, tot = ((edges[0] - HIT_TIME) * 1e9, (edges[1] - edges[0]) * 1e9) if edges else (None, None)
         hits.append({"charge_fc": charge, "firings": count, "toa_ns": toa, "tot_ns": tot})
     return hits
+
+
+def measure_steps(folder, level):
+    """TOA in ns of the 15 fC hit with VTH below and above the threshold."""
+    toa = {}
+    for side in STEP_SIDES:
+        plot = rawfile.plot_named(folder / step_raw_name(side), "transient")
+        if plot["time"][-1] < STEP_RECORD_END - 1e-12:
+            raise MeasureError(f"{step_raw_name(side)} ends at {plot['time'][-1]:.4g} s, before "
+                               f"{STEP_RECORD_END:.4g} s")
+        count, edges = single_firing(plot["time"], plot["v(out)"], level, HIT_TIME)
+        if edges is None:
+            raise LadderError(f"the {STEP_FC:g} fC hit with VTH {side} the threshold fired "
+                              f"{count} times or did not recover")
+        toa[side] = (edges[0] - HIT_TIME) * 1e9
+    return toa
 
 
 def write_table(path, hits):
@@ -278,28 +314,3 @@ def figures_of(hits, log, idd_ma, sample_fc):
         figures["toa_late_ps"] = late_toa_ps(charges, toa)
         figures["transistor_residual_ps"] = transistor_residual_ps(charges, toa, tot, sample_fc)
     return figures, problems
-
-
-def main():
-    root = Path.cwd()
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        level = float(environment("SIGNOFF_VDD")) / 2
-        log = simulate(folder, root, LADDER_FC)
-        hits = measure_ladder(folder, LADDER_FC, level)
-        write_table(folder / TABLE, hits)
-        first = rawfile.plot_named(folder / raw_name(LADDER_FC[0]), "transient")
-        figures, problems = figures_of(hits, log, idle_current_ma(first, *IDLE), landau.sample())
-    except (LadderError, rawfile.RawFileError, MeasureError, KeyError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for problem in problems:
-        print(f"error: {problem}", file=sys.stderr)
-    return 1 if problems else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -31,6 +31,9 @@ NOISE_GROUPS = (
     ("bias", re.compile(r"\.xbias\.|\.xcore\.")),
 )
 
+# the noise bench's copy of the front end from its schematic leaf cells
+SCHEMATIC_COPY = "xcells"
+
 
 def run_folder():
     """The folder of the current run, from signoff's environment."""
@@ -89,11 +92,43 @@ def fires_once(time, out, level, end):
     return figures
 
 
+def scan_trips(time, out, vref, level):
+    """Switching levels of the threshold scan and the OUT edges of each ramp.
+
+    VREF rises through FOL and falls back. Each switching level is VREF at the
+    first flip of OUT on its own side of VREF's peak: OUT falls on the way up
+    and rises on the way down. A comparator with almost no hysteresis can flip
+    back and forth within nanoseconds of a slow crossing, and taking any later
+    edge would read the ramp's own slope as hysteresis.
+    """
+    time = np.asarray(time, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    turn = time[int(np.argmax(vref))]
+    falls = waveform.crossings(time, out, level, "fall")
+    rises = waveform.crossings(time, out, level, "rise")
+    up_edges = np.sort(np.concatenate((falls[falls < turn], rises[rises < turn])))
+    down_edges = np.sort(np.concatenate((falls[falls > turn], rises[rises > turn])))
+    if out[0] < level:
+        raise MeasureError("OUT is low before the scan has reached the switching point")
+    if not up_edges.size or up_edges[0] not in falls:
+        raise MeasureError("OUT does not fall while VREF rises")
+    if not down_edges.size or down_edges[0] not in rises:
+        raise MeasureError("OUT does not rise while VREF falls")
+    up = float(np.interp(up_edges[0], time, vref))
+    down = float(np.interp(down_edges[0], time, vref))
+    return {"baseline_v": (up + down) / 2, "hysteresis_mv": (up - down) * 1e3,
+            "scan_edges_up": up_edges.size, "scan_edges_down": down_edges.size}
+
+
 def pulse(folder):
+    scan = rawfile.plot_named(folder / "scan.raw", "transient")
+    level = supply_voltage() / 2
+    figures = scan_trips(scan["time"], scan["v(out)"], scan["v(xfe.vref)"], level)
+
     plot = rawfile.plot_named(folder / "pulse.raw", "transient")
     time = plot["time"]
     end = time[-1]
-    figures = fires_once(time, plot["v(out)"], supply_voltage() / 2, end)
+    figures.update(fires_once(time, plot["v(out)"], level, end))
 
     first = HITS[0][1]
     fol_rest = waveform.average(time, plot[FOL], first - 3e-9, first - 0.5e-9)
@@ -107,12 +142,13 @@ def pulse(folder):
 
 def noise(folder):
     plots = [p for p in rawfile.read(folder / "noise.raw") if p.name.lower().startswith("integrated")]
-    if len(plots) != 2:
-        raise MeasureError(f"expected two integrated noise plots, found {len(plots)}")
-    fol, vref = plots
+    if len(plots) != 3:
+        raise MeasureError(f"expected three integrated noise plots, found {len(plots)}")
+    fol, vref, fol_cells = plots
     figures = {"vn_fol_mv": float(fol["onoise_total"][0]) * 1e3,
-               "vn_vref_mv": float(vref["onoise_total"][0]) * 1e3}
-    figures.update(noise_shares(fol))
+               "vn_vref_mv": float(vref["onoise_total"][0]) * 1e3,
+               "vn_fol_cells_mv": float(fol_cells["onoise_total"][0]) * 1e3}
+    figures.update(noise_shares(fol_cells, SCHEMATIC_COPY))
     return figures
 
 
@@ -136,17 +172,29 @@ def device_noise(plot):
     return devices
 
 
-def noise_shares(plot):
-    """Share of the output noise power of each group of devices, in percent."""
+def noise_shares(plot, instance):
+    """Share of the output noise power of each group of devices, in percent.
+
+    Only the devices under the top-level instance are counted. Every group
+    must hold at least one device that shows noise, because extraction
+    renumbers devices and a group that matches nothing would read zero.
+    """
+    inside = re.compile(rf"\.{re.escape(instance)}\.")
     total = float(plot["onoise_total"][0]) ** 2
+    if not total > 0:
+        raise MeasureError("the noise summary has no total output noise")
     powers = {name: 0.0 for name, _ in NOISE_GROUPS}
     powers["other"] = 0.0
     for name, rms in device_noise(plot).items():
+        if not inside.search(name):
+            continue
         group = next((g for g, pattern in NOISE_GROUPS if pattern.search(name)), "other")
         powers[group] += rms ** 2
+    empty = [name for name, _ in NOISE_GROUPS if not powers[name] > 0]
+    if empty:
+        raise MeasureError(f"no device of {instance} shows noise in group {', '.join(empty)}")
     shares = {f"noise_share_{g}_pct": 100 * p / total for g, p in powers.items()}
-    if powers["mn1"] > 0:
-        shares["noise_loads_bias_of_mn1_pct"] = 100 * (powers["loads"] + powers["bias"]) / powers["mn1"]
+    shares["noise_loads_bias_of_mn1_pct"] = 100 * (powers["loads"] + powers["bias"]) / powers["mn1"]
     return shares
 
 

@@ -76,7 +76,7 @@ RESISTORS = {
 
 # cap_mim_m3_1: w, l, (top plate, bottom plate)
 MIMS = {
-    "XCf": (8.57, 8.57, ("OUT", "IN")),
+    "XCf": (8.43, 8.43, ("OUT", "IN")),
     "XCpu": (8.5, 8.5, ("PU", "IN")),
     "XCinj": (6.92, 6.92, ("IN", "INJ")),
     "XCf2": (4.3, 4.3, ("OUT", "N2")),

@@ -234,3 +234,6 @@ def test_deck_includes_only_the_levels_the_netlist_lacks(tmp_path):
     assert "circuits/core.spice" not in text
     assert ".param rf=2 ib=3 hys=1" in text
     assert text.count("tran 1e-11") == 2
+    assert "let vth_above = threshold_v + 1m" in text
+    assert text.count("tran 5e-12 4e-08") == 2
+    assert text.index("write ladder_50fc.raw") < text.index("write ladder_15fc_below.raw")

@@ -53,15 +53,55 @@ def test_fires_once_fails_on_a_missed_hit():
     assert posts.fires_once(time, out, 0.9, time[-1])["fires_ok"] == 0
 
 
-def test_noise_shares_from_the_per_device_summary():
-    print("reading a hand-written summary: 0.8 mV of 1 mV from Mn1")
-    plot = rawfile.read(CASES / "noise_summary.raw")[0]
-    shares = posts.noise_shares(plot)
-    assert shares["noise_share_mn1_pct"] == pytest.approx(64.0, abs=0.01)
+def test_noise_shares_from_the_schematic_copy():
+    print("reading a hand-written summary: 0.7 mV of 1 mV from Mn1 of the schematic copy")
+    plot = rawfile.read(CASES / "noise_summary_cells.raw")[0]
+    shares = posts.noise_shares(plot, "xcells")
+    assert shares["noise_share_mn1_pct"] == pytest.approx(49.0, abs=0.01)
     assert shares["noise_share_loads_pct"] == pytest.approx(16.0, abs=0.01)
     assert shares["noise_share_feedback_pct"] == pytest.approx(9.0, abs=0.01)
-    assert shares["noise_share_bias_pct"] == pytest.approx(12.0, abs=0.01)
-    assert shares["noise_loads_bias_of_mn1_pct"] == pytest.approx(43.75, abs=0.01)
+    assert shares["noise_share_follower_pct"] == pytest.approx(9.0, abs=0.01)
+    assert shares["noise_share_bias_pct"] == pytest.approx(5.0, abs=0.01)
+    assert shares["noise_share_other_pct"] == pytest.approx(4.0, abs=0.01)
+    assert shares["noise_loads_bias_of_mn1_pct"] == pytest.approx(100 * 21 / 49, abs=0.01)
+
+
+def test_noise_shares_leave_out_the_extracted_copy():
+    print("the extracted copy's 0.5 mV device must not reach the schematic copy's shares")
+    plot = rawfile.read(CASES / "noise_summary_cells.raw")[0]
+    shares = posts.noise_shares(plot, "xcells")
+    assert sum(shares[f"noise_share_{g}_pct"] for g in
+               ("mn1", "loads", "feedback", "follower", "bias", "other")) == pytest.approx(92.0, abs=0.01)
+
+
+def summary_without(pattern):
+    plot = rawfile.read(CASES / "noise_summary_cells.raw")[0]
+    kept = {name: vector for name, vector in plot.vectors.items() if pattern not in name}
+    return rawfile.Plot(plot.title, plot.name, plot.flags, kept)
+
+
+def test_noise_shares_fail_without_mn1():
+    print("a summary that lists no Mn1 must fail, not read 0 %")
+    with pytest.raises(MeasureError, match="mn1"):
+        posts.noise_shares(summary_without(".xmn1."), "xcells")
+
+
+def test_noise_shares_fail_without_the_follower():
+    print("a summary that lists no follower device must fail")
+    with pytest.raises(MeasureError, match="follower"):
+        posts.noise_shares(summary_without(".xfol."), "xcells")
+
+
+def test_noise_shares_fail_on_a_renumbered_netlist():
+    print("an extracted summary (devices x0, x1, ...) holds no group but the bias")
+    with pytest.raises(MeasureError, match="mn1, loads, feedback, follower"):
+        posts.noise_shares(rawfile.read(CASES / "noise_summary_cells.raw")[0], "xfe")
+
+
+def test_noise_shares_fail_on_the_first_cut_summary():
+    print("the first-cut summary has no follower device, so its shares cannot be taken")
+    with pytest.raises(MeasureError, match="follower"):
+        posts.noise_shares(rawfile.read(CASES / "noise_summary.raw")[0], "xfe")
 
 
 @pytest.mark.parametrize("bench", sorted(posts.BENCHES))
@@ -192,3 +232,54 @@ def test_jitter_fails_without_the_stage3_spectrum(tmp_path, monkeypatch):
     monkeypatch.setattr(rawfile, "read", lambda path: [integrated, fol])
     with pytest.raises(MeasureError, match="two noise spectra"):
         posts.jitter(tmp_path)
+
+
+def scan_record(up_level, down_level, chatter_up=0.0, chatter_down=0.0):
+    """VREF as a triangle through FOL at 0.25 V, and OUT switching at the given levels.
+
+    OUT falls when VREF passes up_level on the way up and rises when it passes
+    down_level on the way down. A chatter of t seconds adds a spurious edge pair
+    that long after the first flip of that ramp.
+    """
+    time = np.arange(0, 6.4e-6, 1e-9)
+    vref = 0.247 + 6e-3 * np.interp(time, [0, 0.2e-6, 3.2e-6, 6.2e-6, 6.4e-6], [0, 0, 1, 0, 0])
+    peak = int(np.argmax(vref))
+    out = np.full_like(time, 1.8)
+    up = np.flatnonzero(vref[:peak] >= up_level)[0]
+    down = peak + np.flatnonzero(vref[peak:] <= down_level)[0]
+    out[up:down] = 0.0
+    if chatter_up:
+        out[up + 2:up + 2 + int(round(chatter_up / 1e-9))] = 1.8
+    if chatter_down:
+        out[down + 2:down + 2 + int(round(chatter_down / 1e-9))] = 0.0
+    return time, out, vref
+
+
+def test_scan_trips_reads_a_known_hysteresis():
+    print("a clean scan switching at 250.3 mV up and 250.1 mV down")
+    figures = posts.scan_trips(*scan_record(0.2503, 0.2501), 0.9)
+    assert figures["hysteresis_mv"] == pytest.approx(0.2, abs=0.005)
+    assert figures["baseline_v"] == pytest.approx(0.2502, abs=5e-6)
+    assert (figures["scan_edges_up"], figures["scan_edges_down"]) == (1, 1)
+
+
+@pytest.mark.parametrize("chatter", [(7e-9, 0.0), (0.0, 10e-9)])
+def test_scan_trips_keep_the_first_flip_when_out_chatters(chatter):
+    print(f"code 0 scan with a spurious edge pair after the first flip: {chatter}")
+    figures = posts.scan_trips(*scan_record(0.25002, 0.25000, *chatter), 0.9)
+    assert figures["hysteresis_mv"] == pytest.approx(0.02, abs=0.005)
+    assert figures["scan_edges_up"] + figures["scan_edges_down"] == 4
+
+
+def test_scan_trips_fail_when_out_never_switches():
+    print("a scan that never reaches the switching point must fail")
+    time, _, vref = scan_record(0.2503, 0.2501)
+    with pytest.raises(MeasureError, match="does not fall"):
+        posts.scan_trips(time, np.full_like(time, 1.8), vref, 0.9)
+
+
+def test_scan_trips_fail_when_out_stays_low():
+    print("OUT stuck low must fail, not read a switching level")
+    time, _, vref = scan_record(0.2503, 0.2501)
+    with pytest.raises(MeasureError):
+        posts.scan_trips(time, np.zeros_like(time), vref, 0.9)

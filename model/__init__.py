@@ -1,0 +1,1 @@
+"""Python model of the gougetiming front end: timing terms and the threshold DAC."""

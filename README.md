@@ -6,8 +6,8 @@ chip, drawn at transistor level on SKY130 for a 1.8 V supply (1.62 to
 transimpedance amplifier, shifted down by an lvt source follower and
 compared with a threshold by a leading-edge discriminator. The time of
 arrival (TOA) is taken at the leading edge, and the time over threshold
-(TOT) is used to correct its time walk. A 10-bit threshold DAC is still to
-come.
+(TOT) is used to correct its time walk. A 10-bit resistor-string DAC sets
+the threshold.
 
 The architecture follows the ETROC0 front end described in *The Analog
 Front-end for the LGAD Based Precision Timing Application in CMS ETL*
@@ -23,7 +23,7 @@ described in `doc/porting.rst`.
    INJ ----||                                                               [ 3 gain stages ]--[ comparator ]--[ buffer ]-- OUT
                   [ bias: beta multiplier on res_high_po, start-up, mirrors ]          ^      HYS1 HYS0      (VDDD)
                      VBP VBPC VBNC VBPU VCLAMP -> TIA, VBN -> follower, VBD -> discr.  |
-   VTH ---[ vth_filter: 200 kohm, 6 pF ]-- VREF ---------------------------------------+
+   D9..D0 --[ dac: 1024 res_high_po units ]-- VTH --[ vth_filter: 200 kohm, 6 pF ]-- VREF --+
 ```
 
 The technique that sets the design apart is in the bias block: Mn1's
@@ -49,33 +49,27 @@ the corner (model bench of the run below).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/frontend.toml`
-(signoff 1.6c), run on 2026-12-23. The core (TIA, follower, Cinj and the
-bias-line filters) is drawn by `layout/core.py` and simulated as Magic
-extracts it, with its capacitance. The bias, threshold filter and
-discriminator are simulated from their schematics with estimated wire
-loads, which is why signoff labels every row "schematic". Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold
-(1.98 V, -30 C). Settings are the defaults (Rf 5.7 kohm, lowest I2,
-hysteresis code 1) unless a row says otherwise.
+<!-- results: written by doc/datasheet.py -->
+The table below is written by `doc/datasheet.py` from `build/datasheet/tt`, `build/datasheet/ss_cold`, `build/datasheet/ss_hot` and `build/datasheet/ff_cold`, which signoff sim (signoff 1.6c) wrote between 2026-12-23 06:12 UTC and 2026-12-23 07:41 UTC. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C), and the run covers tt, ss_cold, ss_hot and ff_cold. The settings are the defaults unless a row names others. `doc/datasheet.md` gives every figure at every corner, the rows of the project's own and the plots.
 
-| Row | Limit | tt | Worst (corner) | Netlist | Status |
+| Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| charge_gain, 15 fC at FOL | at least 1.5 mV/fC | 1.645 | 1.583 (ss_cold) | extracted core | met |
-| output_noise, FOL, 10 MHz to 5 GHz | at most 1.0 mV | 0.488 | 0.494 (ss_hot) | extracted core | met |
-| le_jitter_15fc (estimate, discriminator noise included) | at most 50 ps | 27.8 | 31.6 (ss_hot) | extracted core, schematic discriminator | met |
-| tia_phase_margin at 4.4 kohm | at least 55 deg | 74.2 | 71.9 (ss_cold) | extracted core | met |
-| function, 6 and 15 fC fire once, TOT rises | 1 | 1 | 1 (every corner) | extracted core | met |
-| function_typical | 1 | 1 | | extracted core | met |
-| function_mismatch, 20 samples at tt | 1 | 1 | 1 (every sample) | extracted core | met |
-| tia_stability, every Rf and I2 code | at least 45 deg | 74.2 | 71.9 (ss_cold) | extracted core | met |
-| startup, 10 us ramp | at most 10 us | 0.03 | 0.05 (ss_cold, ss_hot) | extracted core | met |
-| power | at most 3.5 mW (tt) | 2.188 | | extracted core | met |
-| threshold_noise, VREF, 1 kHz to 5 GHz | at most 0.1 mV | 0.027 | 0.027 (tt) | schematic | met |
-| time_walk_residual | at most 10 ps | | | model | not built (pending) |
-| model_agreement | at most 15 % | | | model | not built (pending) |
-| le_jitter_6fc (stretch) | at most 100 ps | 56.7 | 65.7 (ss_hot) | extracted core | met |
-| le_jitter_15fc_high_power, ib = 3 (stretch) | at most 30 ps | 26.6 | 29.5 (ss_hot) | extracted core | met |
+| `charge_gain` | at least 1.5 mV/fC | 1.645 | 1.583 (ff_cold) | extracted core, schematic discriminator | met |
+| `output_noise` | at most 1 mV | 0.4876 | 0.497 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_15fc` (estimate) | at most 50 ps | 27.77 | 31.15 (ss_hot) | extracted core, schematic discriminator | met |
+| `tia_phase_margin` | at least 55 deg | 74.2 | 72.03 (ss_cold) | extracted core | met |
+| `function` | at least 1 | 1 | 1 (tt) | extracted core, schematic discriminator | met |
+| `time_walk_residual` | at most 10 ps |  | 8.139 (ss_cold) | model | open |
+| `power` | at most 3.5 mW | 2.188 | 2.188 (tt) | extracted core, schematic discriminator | met |
+| `model_agreement` | at most 15 % |  | 0.2251 (ss_hot) | model | open |
+| `threshold_noise` | at most 0.1 mV | 0.02651 | 0.02651 (tt) | schematic | met |
+| `function_typical` | at least 1 | 1 | 1 (tt) | extracted core, schematic discriminator | met |
+| `function_mismatch` | at least 1 | 1 | 1 (tt sample 1) | extracted core, schematic discriminator | met |
+| `tia_stability` | at least 45 deg | 74.2 | 72.03 (ss_cold) | extracted core | met |
+| `startup` | at most 10 us | 0.03 | 0.05 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_6fc` (estimate) (stretch) | at most 100 ps | 56.71 | 64.43 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_15fc_high_power` (estimate) (stretch) | at most 30 ps | 26.64 | 29.16 (ss_hot ib=3) | extracted core, schematic discriminator | met |
+<!-- end of results -->
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
 (same day): zero DRC errors in KLayout's and Magic's decks, an LVS match,
@@ -146,12 +140,15 @@ VSS) must fail LVS, in every run.
 
 You need GNU make, ngspice 45, Python 3.11 with `venv`, the SKY130 PDK under
 `$PDK_ROOT` and `signoff` on the PATH. The Python environment takes numpy,
-scipy, pytest and klayout from PyPI. Two commands do all the set-up:
+scipy, pytest and klayout from PyPI. The datasheet's plots also need
+matplotlib, which is installed beside them and is used for nothing else. Two
+commands do all the set-up:
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the pulse bench at tt and prints firing, charge gain and TOT (about one minute) |
 | `make check` | draws the core, runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
+| `make datasheet` | writes the tables and plots of `doc/datasheet.md` and the results section of this file from the last sign-off run |
 | `make layout` | draws the core into `build/gds/core.gds` and renders `doc/core_layout.png` |
 | `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about seven minutes with `CROSSINGS_JOBS=8` on eight cores |
 

@@ -1,0 +1,357 @@
+# gougetiming LGAD timing front end datasheet
+
+gougetiming is the analog front end of one pixel of an LGAD timing readout
+chip, on SKY130 at 1.8 V. A shunt-feedback transimpedance amplifier (TIA)
+turns the sensor's charge into a voltage pulse, an nfet_01v8_lvt source
+follower shifts that pulse down to FOL, and a leading-edge discriminator
+compares FOL with a filtered threshold. OUT is high while FOL is above the
+threshold. Its rising edge is the time of arrival (TOA) and its width is the
+time over threshold (TOT), which a TDC outside this IP digitises and which
+you use to correct the time walk of TOA. A 10-bit resistor-string DAC sets
+the threshold. The architecture follows the ETROC0 front end of *The Analog
+Front-end for the LGAD Based Precision Timing Application in CMS ETL*
+(Section III).
+
+The sections marked by comments below are written by `doc/datasheet.py` from
+a run of `signoff`. You should not edit them by hand, because `make datasheet`
+writes them again.
+
+## Block diagram
+
+```
+             D9..D0 ──[ dac: 1024 res_high_po units, switch tree ]──┐
+                                                                   VTH
+                                                                    │
+                                            [ vth_filter: 200 kohm, 6 pF ]
+                                                                    │ VREF
+ LGAD 3.4 pF ── IN ─┬─[ TIA: Mn1, cascodes, Rf ∥ Cf, clamp ]─ OUT ─[ lvt follower ]─ FOL ─[ discriminator ]── OUT
+                    │      (drawn core)                                                 3 gain stages,
+ INJ ──── 100 fF ───┘                                                                   comparator with
+                                                                                        hysteresis, buffer
+        [ bias: beta multiplier on res_high_po, start-up, mirrors ] ── bias voltages to every block
+```
+
+The TIA, the follower, the injection capacitor and the bias-line filters form
+the drawn core (`layout/core.py`). The bias, the threshold filter, the
+discriminator and the DAC are schematics.
+
+## Pins
+
+| Pin | Direction | Supply domain | Description |
+|---|---|---|---|
+| VDDA | supply | VDDA | analog supply, 1.8 V |
+| VDDD | supply | VDDD | supply of the discriminator's output buffer, 1.8 V |
+| VSS | supply | | ground and substrate |
+| IN | input | VDDA | sensor pad |
+| INJ | input | VDDA | test-charge input, 100 fF to IN |
+| VTH | input | VDDA | threshold, driven by the DAC and filtered on chip to VREF |
+| OUT | output | VDDD | discriminator output, CMOS, high while FOL is above VREF |
+| RF1, RF0 | input | VDDA | feedback resistor code |
+| IB1, IB0 | input | VDDA | boost current code |
+| HYS1, HYS0 | input | VDDA | hysteresis code |
+| D9 to D0 | input | VDDA | DAC code, D9 the most significant bit, code 0 the bottom of the string |
+
+Every setting bit and DAC bit drives switch gates or a local inverter
+directly, so you must hold it at VSS or VDDA. There is no logic and no
+register in the IP.
+
+## Settings
+
+| Setting | Code 0 | Code 1 | Code 2 | Code 3 | Default |
+|---|---|---|---|---|---|
+| Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
+| I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
+| Hysteresis (HYS1 HYS0) | under 0.15 mV | 0.15 to 1 mV | 0.15 to 1 mV | 0.5 to 1 mV | 1 |
+
+The hysteresis limits are those of the rows `hysteresis_code0` to
+`hysteresis_code3`, and their figures at each corner are in the table of
+design rows below. The Rf values are nominal. Rows `rf_code0` to `rf_code3`
+give the DC transimpedance of each code against them.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDDA, VDDD | 1.62 to 1.98 V |
+| Temperature | -30 to 60 C |
+| Sensor | 3.4 pF, current pulse with a 500 ps rise and a 1 ns fall |
+| Charge | 6 fC up, Landau most probable value 15 fC; fires and recovers up to 60 pC |
+| Threshold | 5 mV above the FOL baseline, found by a threshold scan |
+
+The figures below are simulated at four corners. Each pairs a process with
+the supply, temperature and passives that stress it most.
+
+| Corner | Process | Supply | Temperature | res_high_po, cap_mim_m3_1 |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -30 C | high |
+| ss_hot | ss | 1.62 V | 60 C | high |
+| ff_cold | ff | 1.98 V | -30 C | low |
+
+The testbenches drive VTH through 1 kohm, INJ through 50 ohm and each setting
+bit through 1 kohm, feed each supply through 2 ohm with 1 nF beside the pin,
+and load OUT with 20 fF.
+
+## Operation
+
+After power-up the bias starts by itself and FOL settles within the figures
+of the start-up rows. You then find the FOL baseline with a threshold scan
+(the DAC code at which OUT toggles with no hit) and set the code 5 mV above
+it, which calibrates out the discriminator's offset. Every hit from 6 fC up
+then fires OUT exactly once. TOA falls with charge and TOT rises with it, so
+a third-order fit of TOA against TOT, taken once for the pixel, removes the
+time walk. Rf sets the gain and, with Cf, the pulse shape. The IB code
+raises I1 and I2 up to twice their default, and the stretch row
+`le_jitter_15fc_high_power` gives the jitter at its highest setting.
+
+## Performance
+
+Each row below is held by signoff to the limit given beside it. A blank cell
+means that the row is not judged at that corner (power and the mismatch rows
+are judged at tt only) or that the run does not cover it. A figure marked
+"(missed)" lies outside the limit. The Settings column names the codes at
+which a row is run, and "default" means Rf code 2, IB code 0 and hysteresis
+code 1.
+
+The Source column says what was simulated. "extracted core, schematic
+discriminator" is the whole chain with the core as Magic extracts it, with its
+capacitance, and every other block as a schematic with estimated wire
+loads. "extracted core" is the TIA loop or the
+core alone on its extracted netlist. "schematic" is a bench built from
+schematic cells alone, and "model" is the Python model, which takes its
+parameters from the block runs of the same corner. Note that signoff's own
+table labels every row "on the schematic", because some cells of every bench
+are schematics.
+
+The jitter rows are estimates, because ngspice's devices are silent in a
+transient. The integrated output noise (vn, from `.noise`) is divided by the
+slope of FOL at the threshold (dV/dt), and the discriminator's input-referred
+noise is added in quadrature.
+
+The run that made the tables:
+
+<!-- run: written by doc/datasheet.py -->
+| Folder | Command | Written | Version | Verdict | Corners | Extracted cells | Schematic cells |
+|---|---|---|---|---|---|---|---|
+| `build/datasheet/tt` | signoff sim | 2026-12-23 06:12 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | tt | core | bias, discriminator, follower, tia, vth_filter |
+| `build/datasheet/ss_cold` | signoff sim | 2026-12-23 07:41 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ss_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
+| `build/datasheet/ss_hot` | signoff sim | 2026-12-23 06:44 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ss_hot | core | bias, bias_filters, discriminator, follower, tia, vth_filter |
+| `build/datasheet/ff_cold` | signoff sim | 2026-12-23 07:04 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ff_cold | core | bias, bias_filters, discriminator, follower, tia, vth_filter |
+<!-- end of run -->
+
+### Specification rows
+
+Stretch rows are printed and gate nothing.
+
+<!-- specification rows: written by doc/datasheet.py -->
+| Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| `charge_gain` | at least 1.5 mV/fC | default | 1.645 | 1.633 | 1.628 | 1.583 | extracted core, schematic discriminator | met |
+| `output_noise` | at most 1 mV | default | 0.4876 | 0.4207 | 0.497 | 0.4333 | extracted core, schematic discriminator | met |
+| `le_jitter_15fc` (estimate) | at most 50 ps | default | 27.77 | 25.59 | 31.15 | 23.2 | extracted core, schematic discriminator | met |
+| `tia_phase_margin` | at least 55 deg | default | 74.2 | 72.03 | 73.01 | 75.23 | extracted core | met |
+| `function` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
+| `time_walk_residual` | at most 10 ps | default |  | 8.139 | 7.732 | 4.554 | model | open |
+| `power` | at most 3.5 mW | default | 2.188 |  |  |  | extracted core, schematic discriminator | met |
+| `model_agreement` | at most 15 % | default |  | 0.205 | 0.2251 | 0.208 | model | open |
+| `threshold_noise` | at most 0.1 mV | default | 0.02651 | 0.02251 | 0.0263 | 0.02535 | schematic | met |
+| `function_typical` | at least 1 | default | 1 |  |  |  | extracted core, schematic discriminator | met |
+| `function_mismatch` | at least 1 | worst of 20 samples | 1 |  |  |  | extracted core, schematic discriminator | met |
+| `tia_stability` | at least 45 deg | default | 74.2 | 72.03 | 73.01 | 75.23 | extracted core | met |
+| `startup` | at most 10 us | default | 0.03 | 0.03 | 0.05 | 0.03 | extracted core, schematic discriminator | met |
+| `le_jitter_6fc` (estimate) | at most 100 ps | default | 56.71 | 52.87 | 64.43 | 48.39 | extracted core, schematic discriminator | met (stretch) |
+| `le_jitter_15fc_high_power` (estimate) | at most 30 ps | ib 3 | 26.64 | 24.02 | 29.16 | 22.73 | extracted core, schematic discriminator | met (stretch) |
+<!-- end of specification rows -->
+
+### Design rows
+
+These rows belong to the project and answer the design review. They bound the
+margins, currents and corner cases that the specification's rows rely on.
+
+<!-- design rows: written by doc/datasheet.py -->
+| Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| `rf_code0` | at least -10 %, at most 10 % | default | -1.632 | -1.388 | -1.494 | -1.819 | extracted core, schematic discriminator | met |
+| `rf_code1` | at least -10 %, at most 10 % | default | -1.533 | -1.2 | -1.168 | -1.894 | extracted core, schematic discriminator | met |
+| `rf_code2` | at least -10 %, at most 10 % | default | -0.9896 | -0.5406 | -0.4766 | -1.424 | extracted core, schematic discriminator | met |
+| `rf_code3` | at least -10 %, at most 10 % | default | -1.981 | -1.538 | -1.411 | -2.493 | extracted core, schematic discriminator | met |
+| `switch_rf0_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5596 | 0.2871 | 0.3751 | 0.7237 | schematic | met |
+| `switch_rf1_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5596 | 0.2872 | 0.3752 | 0.7236 | schematic | met |
+| `switch_cf2_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5789 | 0.3084 | 0.3964 | 0.7415 | schematic | met |
+| `supply_current_pulse` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `mn1_current` | at least 0.2 mA, at most 1 mA | default | 0.5285 | 0.3868 | 0.4849 | 0.5273 | schematic | met |
+| `bias_current_dc` | at least 30 uA, at most 100 uA | default |  | 64.43 |  | 84.5 | schematic | met |
+| `bias_supply_sensitivity` | at least -5 %, at most 5 % | default |  | 3.824 |  | 4.1 | schematic | met |
+| `supply_current_dc` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.8719 | 1.093 | 1.195 | schematic | met |
+| `supply_current_noise` | at least 0.5 mA, at most 2.5 mA | default | 1.216 | 0.8841 | 1.107 | 1.254 | extracted core, schematic discriminator | met |
+| `supply_current_jitter` | at least 0.5 mA, at most 2.5 mA | default | 1.217 | 0.8843 | 1.108 | 1.225 | extracted core, schematic discriminator | met |
+| `supply_current_power` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `supply_current_loop` | at least 0.25 mA, at most 1.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core | met |
+| `bias_current_startup` | at least 30 uA, at most 100 uA | default | 85.39 | 64.41 | 78.58 | 84.48 | extracted core, schematic discriminator | met |
+| `startup_10ns` | at most 2 us | default | 1.131 | 1.652 | 1.608 | 0.9124 | extracted core, schematic discriminator | met |
+| `startup_1us` | at most 2 us | default | 0.9829 | 1.208 | 1.191 | 0.6184 | extracted core, schematic discriminator | met |
+| `ladder_residual` | at most 10 ps | default | 5.692 | 8.308 | 8.506 | 4.45 | extracted core, schematic discriminator | met |
+| `ladder_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
+| `supply_current_model` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `burst_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
+| `burst_vref_kick` | at most 0.2 mV | default | 0.0112 | 0.01055 | 0.01199 | 0.01041 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_0p2pc` | at least -20 ps, at most 20 ps | default | -7.147 | -5.696 | -7.029 | -6.969 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_1pc` | at least -20 ps, at most 20 ps | default | -16.86 | -4.462 | -17 | -15.68 | extracted core, schematic discriminator | met |
+| `supply_current_burst` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `sink_vds` | at least 0.15 V | default | 0.2454 | 0.1651 | 0.2139 | 0.3051 | schematic | met |
+| `sink_vds_ib3` | at least 0.15 V | ib 3 | 0.2603 | 0.1777 | 0.2273 | 0.3184 | schematic | met |
+| `tail_margin` | at least 50 mV | default | 407.6 | 236.7 | 302.2 | 477.2 | schematic | met |
+| `tail_margin_ib3` | at least 50 mV | ib 3 | 392.1 | 224.8 | 289.7 | 464.6 | schematic | met |
+| `function_ib3` | at least 1 | ib 3 | 1 | 1 |  | 1 | extracted core, schematic discriminator | not measured |
+| `hysteresis_code0` | at least 0 mV, at most 0.15 mV | hys 0 | 0.0327 | 0.06589 |  | 0.02003 | extracted core, schematic discriminator | not measured |
+| `function_hys0` | at least 1 | hys 0 |  | 1 |  | 1 | extracted core, schematic discriminator | met |
+| `hysteresis_code1` | at least 0.15 mV, at most 1 mV | hys 1 | 0.2631 | 0.2492 |  | 0.2374 | extracted core, schematic discriminator | not measured |
+| `hysteresis_code2` | at least 0.15 mV, at most 1 mV | hys 2 | 0.4693 | 0.4134 |  | 0.4525 | extracted core, schematic discriminator | not measured |
+| `hysteresis_code3` | at least 0.5 mV, at most 1 mV | hys 3 | 0.7029 | 0.5981 |  | 0.693 | extracted core, schematic discriminator | not measured |
+| `baseline_spread` | at most 0.005 V | sigma of 20 samples | 0.004127 |  |  |  | extracted core, schematic discriminator | met |
+<!-- end of design rows -->
+
+### Rows not met or open
+
+<!-- open rows: written by doc/datasheet.py -->
+- `time_walk_residual` (at most 10 ps) is open, and its worst figure is 8.139 ps at ss_cold. The open item reads: the Python model is not built yet, so the model bench prints no time_walk_residual_ps; the transistor ladder's own residual (ladder_residual) is met at every corner, 3.9 to 9.2 ps (signoff run signoff/frontend.toml on 2026-12-23, extracted core).
+- `model_agreement` (at most 15 %) is open, and its worst figure is 0.2251 % at ss_hot. The open item reads: the Python model is not built yet, so the model bench prints no agreement_pct.
+- `function_ib3` (at least 1) has no figure at ss_hot, and its worst figure elsewhere is 1 at tt ib=3.
+- `hysteresis_code0` (at least 0 mV, at most 0.15 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.02003 mV at ff_cold hys=0.
+- `hysteresis_code1` (at least 0.15 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.2374 mV at ff_cold hys=1.
+- `hysteresis_code2` (at least 0.15 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.4134 mV at ss_cold hys=2.
+- `hysteresis_code3` (at least 0.5 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.5981 mV at ss_cold hys=3.
+<!-- end of open rows -->
+
+### What each row measures
+
+<!-- definitions: written by doc/datasheet.py -->
+| Row | What it measures | Figure |
+|---|---|---|
+| `charge_gain` | Charge gain at the follower output, 15 fC, default settings (transistors) | `pulse.gain_mv_per_fc` |
+| `output_noise` | Output noise at the follower, 10 MHz to 5 GHz, 3.4 pF at the input (extracted core) | `noise.vn_fol_mv` |
+| `le_jitter_15fc` | Leading-edge jitter estimate at 15 fC (extracted core, schematic discriminator) | `jitter.le_jitter_15fc_ps` |
+| `tia_phase_margin` | TIA phase margin at 4.4 kohm (transistors) | `loop.pm_4k4_deg` |
+| `function` | Threshold 5 mV above baseline: each 6 and 15 fC pulse fires exactly once and TOT rises with charge (transistors) | `pulse.fires_ok` |
+| `time_walk_residual` | Time-walk residual after TOT correction, noise-free unquantized times, Landau charges from 6 fC up (model) | `model.time_walk_residual_ps` |
+| `power` | Front-end power, default settings, typical corner (transistors) | `power.power_mw` |
+| `model_agreement` | Model 15 fC leading-edge jitter against the transistor estimate of the same corner | `model.agreement_pct` |
+| `threshold_noise` | Threshold noise after the on-chip RC filter, 1 kHz to 5 GHz (transistors) | `noise.vn_vref_mv` |
+| `function_typical` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, typical corner (transistors) | `pulse.fires_ok` |
+| `function_mismatch` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, 20 mismatch samples at tt (transistors) | `pulse.fires_ok` |
+| `tia_stability` | TIA phase margin at every Rf and I2 setting (transistors) | `loop.pm_worst_deg` |
+| `startup` | Bias settled after a 10 us supply ramp from 0 V (transistors) | `startup.settle_us` |
+| `le_jitter_6fc` | Leading-edge jitter estimate at 6 fC (stretch) | `jitter.le_jitter_6fc_ps` |
+| `le_jitter_15fc_high_power` | Leading-edge jitter estimate at 15 fC with I2 at its highest setting (stretch) | `jitter.le_jitter_15fc_ps` |
+| `rf_code0` | DC transimpedance at Rf code 0 against its nominal 20 kohm, with the kit resistor of the corner | `pulse.rf_error_pct_code0` |
+| `rf_code1` | DC transimpedance at Rf code 1 against its nominal 10 kohm, with the kit resistor of the corner | `pulse.rf_error_pct_code1` |
+| `rf_code2` | DC transimpedance at Rf code 2 against its nominal 5.7 kohm, with the kit resistor of the corner | `pulse.rf_error_pct_code2` |
+| `rf_code3` | DC transimpedance at Rf code 3 against its nominal 4.4 kohm, with the kit resistor of the corner | `pulse.rf_error_pct_code3` |
+| `switch_rf0_overdrive` | Overdrive of the RF0 branch switch while on | `dc.switch_rf0_overdrive_v` |
+| `switch_rf1_overdrive` | Overdrive of the RF1 branch switch while on | `dc.switch_rf1_overdrive_v` |
+| `switch_cf2_overdrive` | Overdrive of the Cf2 switch while on | `dc.switch_cf2_overdrive_v` |
+| `supply_current_pulse` | Front-end supply current before the first hit | `pulse.idd_ma` |
+| `mn1_current` | Mn1 current at rest, schematic cells | `dc.imn1_ma` |
+| `bias_current_dc` | Bias cell supply current at the corner's supply, schematic cells | `dc.bias_ua` |
+| `bias_supply_sensitivity` | Change of the bias cell supply current from 1.62 to 1.98 V, against its value at the corner's supply | `dc.bias_supply_sensitivity_pct` |
+| `supply_current_dc` | Front-end supply current of the DC bench | `dc.idd_ma` |
+| `supply_current_noise` | Front-end supply current of the noise bench | `noise.idd_ma` |
+| `supply_current_jitter` | Front-end supply current of the jitter bench | `jitter.idd_ma` |
+| `supply_current_power` | Front-end supply current of the power bench | `power.idd_ma` |
+| `supply_current_loop` | Front-end supply current of the loop bench, default settings | `loop.idd_ma` |
+| `bias_current_startup` | Bias supply current at the operating point of the start-up bench | `startup.idd_ua` |
+| `startup_10ns` | FOL within 1 mV of its operating point after a 10 ns supply ramp, whole front end | `startup.settle_10ns_us` |
+| `startup_1us` | FOL within 1 mV of its operating point after a 1 us supply ramp, whole front end | `startup.settle_1us_us` |
+| `ladder_residual` | Rms residual of a cubic fit of TOA on TOT over the Landau sample, from the transistor charge ladder (6 fC to 60 pC) | `model.transistor_residual_ps` |
+| `ladder_fires` | Every ladder hit from 6 fC to 60 pC fires exactly once and recovers | `model.ladder_fires_ok` |
+| `supply_current_model` | Front-end supply current of the ladder bench before its first hit | `model.idd_ma` |
+| `burst_fires` | Hits of 0.2, 1, 5 and 60 pC, each followed by 6 fC 25 ns after OUT falls, and a lone 6 fC hit each fire exactly once | `burst.burst_fires_ok` |
+| `burst_vref_kick` | VREF moved 25 ns after the 1 pC hit's OUT falls, against VREF before the hit (magnitude) | `burst.vref_kick_mv` |
+| `burst_toa_shift_0p2pc` | TOA of a 6 fC hit 25 ns after a 0.2 pC hit's OUT falls, against a lone 6 fC hit | `burst.toa_shift_0p2pc_ps` |
+| `burst_toa_shift_1pc` | TOA of a 6 fC hit 25 ns after a 1 pC hit's OUT falls, against a lone 6 fC hit | `burst.toa_shift_1pc_ps` |
+| `supply_current_burst` | Front-end supply current of the burst bench before its first hit | `burst.idd_ma` |
+| `sink_vds` | Follower sink VDS (the FOL baseline) | `dc.sink_vds_v` |
+| `sink_vds_ib3` | Follower sink VDS at the highest I2 setting | `dc.sink_vds_v` |
+| `tail_margin` | Discriminator input tail VSD above its VDSAT, so FOL stays inside the pair's range | `dc.tail_margin_mv` |
+| `tail_margin_ib3` | Discriminator input tail margin at the highest I2 setting | `dc.tail_margin_mv` |
+| `function_ib3` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, highest I2 setting | `pulse.fires_ok` |
+| `hysteresis_code0` | Input-referred hysteresis at hysteresis code 0 | `pulse.hysteresis_mv` |
+| `function_hys0` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, hysteresis code 0 | `pulse.fires_ok` |
+| `hysteresis_code1` | Input-referred hysteresis at hysteresis code 1 | `pulse.hysteresis_mv` |
+| `hysteresis_code2` | Input-referred hysteresis at hysteresis code 2 | `pulse.hysteresis_mv` |
+| `hysteresis_code3` | Input-referred hysteresis at hysteresis code 3 | `pulse.hysteresis_mv` |
+| `baseline_spread` | Standard deviation of the discriminator baseline (threshold scan) over 20 mismatch samples at tt | `pulse.baseline_v` |
+<!-- end of definitions -->
+
+## Recovery after large hits
+
+A hit of several picocoulombs leaves the TIA and the follower recovering for
+some time after OUT has fallen, so a small hit that follows soon after it
+arrives late. The burst bench measures the TOA of a 6 fC hit that starts
+25 ns after OUT of a large hit falls, against the TOA of a lone 6 fC hit.
+After hits of 0.2 and 1 pC the shift is held within 20 ps by the rows
+`burst_toa_shift_0p2pc` and `burst_toa_shift_1pc`. After 5 and 60 pC it is
+larger, and no row gates it. The table gives it at each corner. It touches
+only hits that follow one of the 0.026% of Landau hits above 5 pC within a
+few tens of nanoseconds, and you should expect such a hit to carry the extra
+delay below.
+
+<!-- recovery: written by doc/datasheet.py -->
+| Corner | TOA shift after 5 pC (ps) | TOA shift after 60 pC (ps) |
+|---|---|---|
+| tt | 42 | 77 |
+| ss_cold | 145 | 178 |
+| ss_hot | 83 | 124 |
+| ff_cold | 17 | 35 |
+<!-- end of recovery -->
+
+## Plots
+
+<!-- plots: written by doc/datasheet.py -->
+![fol_pulses](plots/fol_pulses.png)
+
+FOL above its baseline after the 6 and 15 fC hits of the pulse bench (default settings, threshold 5 mV above baseline).
+
+![ladder](plots/ladder.png)
+
+TOA and TOT against charge on the transistor ladder of the model bench.
+
+![walk](plots/walk.png)
+
+TOA against TOT on the transistor ladder, with the cubic fitted over the Landau sample, and the residual of each ladder hit against its charge. Most of the sample lies below 50 fC, so the rms over the sample is far smaller than the residual of the largest hits.
+
+Jitter terms of the model against charge, summed in quadrature to the total. The leading- and trailing-edge terms are estimates, vn over dV/dt. Not drawn: build/datasheet/tt/spec/model/tt/model_terms.csv is missing, and `model` is on the open list (`signoff/pending`: the Python model of jitter, quantization and time walk (model/) is not built yet).
+
+Transfer and DNL of the threshold DAC from the model, with the codes simulated on transistors as points. Not drawn: spec/dac/tt is missing from every run folder (build/datasheet/tt, build/datasheet/ss_cold, build/datasheet/ss_hot, build/datasheet/ff_cold), and `dac` is on the open list (`signoff/pending`: the 10-bit resistor-string threshold DAC is not built yet).
+
+![core layout](core_layout.png)
+
+The drawn core, as `make layout` renders `build/gds/core.gds` into `doc/core_layout.png`.
+<!-- end of plots -->
+
+## Drawn core
+
+The core is signed off on its own by `signoff run signoff/core.toml`, which
+runs DRC, LVS and extraction and holds the core's output noise with 3.4 pF at
+IN to the specification's 1.0 mV.
+
+<!-- core: written by doc/datasheet.py -->
+The core's own sign-off run (`build/signoff/core`) is absent, so its DRC, LVS, area and output-noise figures are not shown here. You can make it with `signoff run signoff/core.toml`.
+<!-- end of core -->
+
+## Regenerating this datasheet
+
+`make datasheet` runs `doc/datasheet.py` on the last sign-off run
+(`build/signoff/frontend` and `build/signoff/core`). It rewrites the marked
+sections of this file, the results section of `README.md` and the PNGs in
+`doc/plots/`. It stops with an error that names the file when an input is
+missing or cannot be read. A plot of a part that is still on the open list
+(`signoff/pending`) is replaced by a sentence that says so. You can also give
+it the folders of one or more `signoff sim` runs:
+
+```
+python3 doc/datasheet.py build/datasheet/tt build/datasheet/ss_cold
+```
+
+The plots need matplotlib, which `requirements.txt` installs into
+`build/venv`.
