@@ -4,13 +4,13 @@
 * bias current times the string would move 0.69 to 1.18 times over the crossings while the FOL
 * baseline does not. The window scales with VDDA/1.8 instead, so its bottom is highest at 1.98 V and
 * its top lowest at 1.62 V, and the shares put both ends outside the baseline's range there
-* (bottom under 0.148 V, top over 0.353 V, step under 0.4 mV with the units' mismatch).
+* (bottom under 0.147 V, top over 0.355 V, step under 0.4 mV with the units' mismatch).
 * The divider is 350 kohm, 5.1 uA and 9.3 uW at tt.
 .subckt dac VDDA VSS OUT D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 
 * bit complements
-XP9 D9B D9 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, its load is DC
-XN9 D9B D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XP9 D9B D9 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN9 D9B D9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP8 D8B D8 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN8 D8B D8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP7 D7B D7 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -61,7 +61,7 @@ XRT14 T13 VDDA VSS sky130_fd_pr__res_high_po w=2 l=116.4
 XRL LOW MID VSS sky130_fd_pr__res_high_po w=12 l=1 $ 62 ohm, wide for a low tap resistance, 12 um2 for 0.75 % matching
 XRH MID HIGH VSS sky130_fd_pr__res_high_po w=12 l=1 $ unit
 XSL OUT D0B LOW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm on, 10 in series beside the filter's 200 kohm
-XSH OUT D0 MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taps stay under 0.5 V, so an NMOS with its gate at VDDA is on
+XSH OUT D0 MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taps stay under 0.5 V, so an NMOS with its gate at VDDA is on, 0.30 V over threshold at fs, 1.62 V, -30 C
 .ends dac_level1
 
 * each level: two halves in series, the next bit picks the half

@@ -338,3 +338,40 @@ Noise shares read zero on the extracted core
    moved into a cell of their own, and takes the shares from that copy. A
    group that matches no device fails the bench.
 
+
+Model
+-----
+
+Discriminator walk understated by a ramp stimulus
+   The delay table was first taken with straight ramps into the
+   discriminator, whose delay then moved 5.5 ps/mV with the threshold
+   against 10.8 ps/mV for the real FOL pulse. The stimulus is now the
+   50 fC pulse scaled in height and time.
+
+Walk of the wrong sign from one delay table
+   A single table read at thresholds 1 mV apart gave -7.8 ps/mV where the
+   two VTH runs on transistors give about +13 ps/mV. The bench now takes a
+   table at each threshold step.
+
+Clamp reference fault not caught
+   The planted slip that returns the clamp gate's resistor to VSS leaves
+   the input clamp off for large hits, yet the model's time-walk residual
+   reads 8.18 ps at tt and 9.00 ps at ss_cold on that copy, under its
+   10 ps limit, because the pull-up and the slew booster keep TOA
+   following TOT. The patch is kept as a listed miss in
+   ``signoff/pending``, and the model's fault is a slip in the pull-up's
+   bias replica instead (11.74 ps at ss_cold).
+
+Threshold DAC
+-------------
+
+Operating points that took a minute
+   With the 2046 switches of the tree in the front end, a cold operating
+   point took 1,900 to 6,600 iterations. The dac bench is one transient that
+   stops, sets the next code and resumes, as the chip's scan would, and the
+   code voltages are read on the DAC and the filter alone.
+
+Threshold search started too low at ss_hot
+   The search took the step from the last two codes of the scan, which
+   still carried settling error. It takes the step from the first two codes
+   and runs eight steps.

@@ -265,3 +265,92 @@ where a crossing is named.
        order. The margin is 71.9 to 76.4 degrees at 4.4 kohm.
      - rows ``tia_phase_margin``, ``tia_stability`` on the extracted core
 
+
+Review of the drawn core
+------------------------
+
+The front end with its drawn core was reviewed again by reading its
+netlists and the waveforms of its sign-off run and by runs on copies of it.
+The cases below held for the design as it landed before the DAC, and D1
+and D3 for the plan of the DAC. Figures come from the sign-off run named
+at the top of this page unless an entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - A DAC window that starts at 0.19 V leaves the ss_cold baseline
+       (0.165 V) out of reach, and a span set by a bias current times the
+       string moves 0.69 to 1.18 times its typical value over the
+       crossings while the baseline does not.
+     - blocks function once the DAC drives VTH
+     - The string sits in a res_high_po divider from VDDA to VSS, so its
+       bottom and span are fixed shares of VDDA (0.054 and 0.182) and
+       follow neither process nor temperature. The window then scales with
+       VDDA/1.8 alone. Its limits come from the scanned baselines of the
+       four corners and eight crossings at ib 0 and 3 (0.1653 to
+       0.3316 V) with 4 sigma of the baseline spread below and 4 sigma
+       plus 5 mV above.
+     - dac bench at every corner: rows ``dac_bottom``, ``dac_top``,
+       ``dac_step``, ``dac_code_step``, ``dac_monotonic``,
+       ``dac_model_monotonic``, ``dac_model_agreement``,
+       ``dac_function``; the same bench at the crossings in
+       ``doc/crossings.rst``
+   * - D2
+     - The bias current rose 17 to 27% from 1.62 to 1.98 V, because XM2's
+       drain followed VDDA and its DIBL moved the multiplier.
+     - degrades margin; likely cause of the crossing miss of charge_gain
+     - Cascodes on VBNC hold the drains of XM1 and XM2 together, the
+       copies of XM1 with drains on PMOS diodes became cascoded or long
+       VBN units, and the strong start-up pull-up turns off once VBNC is
+       up. The start-up device now watches VBNC, because NG could float
+       high with the cascodes off (``doc/design_notes.rst``).
+     - dc bench: rows ``bias_supply_sensitivity`` (at most 5% at every
+       corner) and ``bias_current_dc``; startup rows; attempt 5 in
+       ``doc/attempts/charge_gain_crossing.rst``
+   * - D3
+     - With the DAC on VTH, VREF starts at 0 and charges through the
+       filter and the string's tap resistance, while the start-up rows
+       judged FOL alone.
+     - a row that misses its case
+     - The string's units are wide and short, so the tap resistance is
+       about 50 kohm beside the filter's 200 kohm. The startup bench drives
+       VTH from the DAC at the code 5 mV above FOL and judges VREF within
+       one DAC step of its final value.
+     - rows ``startup_vref_10ns``, ``startup_vref_1us``,
+       ``startup_vref_10us`` (at most 20 us), ``dac_settle``,
+       ``dac_carry_settle``
+   * - D4
+     - On the extracted core the noise shares read Mn1 0% and the bias
+       98.9%, because extraction renumbers the core's devices.
+     - a figure that reads zero where it cannot be measured
+     - The noise bench holds a second copy of the front end built from the
+       schematic leaf cells, with the bias-line filters as a cell of their
+       own, and takes the shares from it. A group that matches no device
+       fails the bench.
+     - noise bench at every corner (figures ``noise_share_*_pct``);
+       pytest with summaries that lack Mn1 or the follower
+   * - D5
+     - Hysteresis code 0 read -0.012 mV at ff with high passives.
+     - a row that cannot fail at one end
+     - The measurement was at fault. At code 0 OUT can toggle again
+       within 10 ns of a slow crossing, and the bench took that second
+       edge as the switching point on the way down. The post now takes the
+       first flip on each side of VREF's peak and prints the edges of each
+       ramp. The scan ramp is 8 mV with a 1 us hold, because the 6 mV
+       triangle reached only 4 mV at VREF behind the filter.
+     - rows ``hysteresis_code0`` (0 to 0.15 mV) and ``function_hys0`` at
+       every corner; pytest on scans that chatter on either ramp
+   * - D6
+     - After 5 and 60 pC a 6 fC hit 25 ns after OUT falls arrives tens to
+       hundreds of picoseconds late.
+     - a limitation to state
+     - No circuit change. The datasheet states the shift at each corner.
+     - burst bench figures ``toa_shift_5pc_ps`` and ``toa_shift_60pc_ps``
+       in ``doc/datasheet.md``

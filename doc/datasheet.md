@@ -61,7 +61,7 @@ register in the IP.
 |---|---|---|---|---|---|
 | Rf (RF1 RF0) | 20 kohm | 10 kohm | 5.7 kohm | 4.4 kohm | 2 |
 | I1 and I2 (IB1 IB0), times the default | 1.0 | 1.33 | 1.67 | 2.0 | 0 |
-| Hysteresis (HYS1 HYS0) | under 0.15 mV | 0.15 to 1 mV | 0.15 to 1 mV | 0.5 to 1 mV | 1 |
+| Hysteresis (HYS1 HYS0) | 0 to 0.15 mV | 0.15 to 1 mV | 0.15 to 1 mV | 0.5 to 1 mV | 1 |
 
 The hysteresis limits are those of the rows `hysteresis_code0` to
 `hysteresis_code3`, and their figures at each corner are in the table of
@@ -104,6 +104,18 @@ time walk. Rf sets the gain and, with Cf, the pulse shape. The IB code
 raises I1 and I2 up to twice their default, and the stretch row
 `le_jitter_15fc_high_power` gives the jitter at its highest setting.
 
+The DAC's string hangs in a resistor divider from VDDA, so its range is a
+fixed share of VDDA: code 0 at 0.054·VDDA and a span of 0.182·VDDA, with one
+step of about 0.178 mV per volt of VDDA. The range does not follow process
+or temperature, and it covers the FOL baseline at every corner, crossing and
+IB code with the mismatch spread to spare. The threshold filter and the
+string's tap resistance (40 to 63 kohm) settle VREF in under 16 us after a
+full-scale code step. At the mid-scale carry (511 to 512) VREF moves by up
+to about 1 mV for a few microseconds before it settles, so you should let it
+settle before you count hits. Hysteresis code 0 gives almost no hysteresis,
+and on a slow threshold scan OUT can toggle more than once within 10 ns of
+the switching point. Use code 1 or above for scans.
+
 ## Performance
 
 Each row below is held by signoff to the limit given beside it. A blank cell
@@ -126,17 +138,19 @@ are schematics.
 The jitter rows are estimates, because ngspice's devices are silent in a
 transient. The integrated output noise (vn, from `.noise`) is divided by the
 slope of FOL at the threshold (dV/dt), and the discriminator's input-referred
-noise is added in quadrature.
+noise is added in quadrature. That slope leaves out the discriminator's own
+walk with overdrive. Taken at OUT instead, as vn times dTOA/dVTH from two
+runs at VTH 1 mV above and below the threshold, the 15 fC estimate reads
+34.9 ps at tt (model bench of the run below, `le_jitter_transistor_15fc_ps`),
+against 28.1 ps for `le_jitter_15fc`. The model's own figure is within 0.2%
+of it, which is the `model_agreement` row.
 
 The run that made the tables:
 
 <!-- run: written by doc/datasheet.py -->
 | Folder | Command | Written | Version | Verdict | Corners | Extracted cells | Schematic cells |
 |---|---|---|---|---|---|---|---|
-| `build/datasheet/tt` | signoff sim | 2026-12-23 06:12 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | tt | core | bias, discriminator, follower, tia, vth_filter |
-| `build/datasheet/ss_cold` | signoff sim | 2026-12-23 07:41 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ss_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
-| `build/datasheet/ss_hot` | signoff sim | 2026-12-23 06:44 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ss_hot | core | bias, bias_filters, discriminator, follower, tia, vth_filter |
-| `build/datasheet/ff_cold` | signoff sim | 2026-12-23 07:04 UTC | signoff 1.6c (signoff --version) | none (a signoff sim run is not a sign-off) | ff_cold | core | bias, bias_filters, discriminator, follower, tia, vth_filter |
+| `build/signoff/frontend` | signoff run | 2026-12-23 09:59 UTC | 1.6c (report.json) | PASS | tt, ss_cold, ss_hot, ff_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
 <!-- end of run -->
 
 ### Specification rows
@@ -146,21 +160,21 @@ Stretch rows are printed and gate nothing.
 <!-- specification rows: written by doc/datasheet.py -->
 | Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `charge_gain` | at least 1.5 mV/fC | default | 1.645 | 1.633 | 1.628 | 1.583 | extracted core, schematic discriminator | met |
-| `output_noise` | at most 1 mV | default | 0.4876 | 0.4207 | 0.497 | 0.4333 | extracted core, schematic discriminator | met |
-| `le_jitter_15fc` (estimate) | at most 50 ps | default | 27.77 | 25.59 | 31.15 | 23.2 | extracted core, schematic discriminator | met |
-| `tia_phase_margin` | at least 55 deg | default | 74.2 | 72.03 | 73.01 | 75.23 | extracted core | met |
+| `charge_gain` | at least 1.5 mV/fC | default | 1.67 | 1.652 | 1.647 | 1.598 | extracted core, schematic discriminator | met |
+| `output_noise` | at most 1 mV | default | 0.4955 | 0.4255 | 0.5026 | 0.4374 | extracted core, schematic discriminator | met |
+| `le_jitter_15fc` (estimate) | at most 50 ps | default | 28.07 | 25.68 | 31.27 | 23.26 | extracted core, schematic discriminator | met |
+| `tia_phase_margin` | at least 55 deg | default | 73.15 | 71.59 | 72.57 | 74.87 | extracted core | met |
 | `function` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `time_walk_residual` | at most 10 ps | default |  | 8.139 | 7.732 | 4.554 | model | open |
-| `power` | at most 3.5 mW | default | 2.188 |  |  |  | extracted core, schematic discriminator | met |
-| `model_agreement` | at most 15 % | default |  | 0.205 | 0.2251 | 0.208 | model | open |
-| `threshold_noise` | at most 0.1 mV | default | 0.02651 | 0.02251 | 0.0263 | 0.02535 | schematic | met |
+| `time_walk_residual` | at most 10 ps | default | 6.298 | 8.608 | 8.336 | 4.837 | model | met |
+| `power` | at most 3.5 mW | default | 2.139 |  |  |  | extracted core, schematic discriminator | met |
+| `model_agreement` | at most 15 % | default | 0.1856 | 0.08777 | 0.05434 | 0.1689 | model | met |
+| `threshold_noise` | at most 0.1 mV | default | 0.02653 | 0.02252 | 0.02631 | 0.02536 | schematic | met |
 | `function_typical` | at least 1 | default | 1 |  |  |  | extracted core, schematic discriminator | met |
 | `function_mismatch` | at least 1 | worst of 20 samples | 1 |  |  |  | extracted core, schematic discriminator | met |
-| `tia_stability` | at least 45 deg | default | 74.2 | 72.03 | 73.01 | 75.23 | extracted core | met |
+| `tia_stability` | at least 45 deg | default | 73.15 | 71.59 | 72.57 | 74.87 | extracted core | met |
 | `startup` | at most 10 us | default | 0.03 | 0.03 | 0.05 | 0.03 | extracted core, schematic discriminator | met |
-| `le_jitter_6fc` (estimate) | at most 100 ps | default | 56.71 | 52.87 | 64.43 | 48.39 | extracted core, schematic discriminator | met (stretch) |
-| `le_jitter_15fc_high_power` (estimate) | at most 30 ps | ib 3 | 26.64 | 24.02 | 29.16 | 22.73 | extracted core, schematic discriminator | met (stretch) |
+| `le_jitter_6fc` (estimate) | at most 100 ps | default | 56.83 | 52.7 | 64.23 | 48.23 | extracted core, schematic discriminator | met (stretch) |
+| `le_jitter_15fc_high_power` (estimate) | at most 30 ps | ib 3 | 26.87 | 24.12 | 29.28 | 22.8 | extracted core, schematic discriminator | met (stretch) |
 <!-- end of specification rows -->
 
 ### Design rows
@@ -171,56 +185,66 @@ margins, currents and corner cases that the specification's rows rely on.
 <!-- design rows: written by doc/datasheet.py -->
 | Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `rf_code0` | at least -10 %, at most 10 % | default | -1.632 | -1.388 | -1.494 | -1.819 | extracted core, schematic discriminator | met |
-| `rf_code1` | at least -10 %, at most 10 % | default | -1.533 | -1.2 | -1.168 | -1.894 | extracted core, schematic discriminator | met |
-| `rf_code2` | at least -10 %, at most 10 % | default | -0.9896 | -0.5406 | -0.4766 | -1.424 | extracted core, schematic discriminator | met |
-| `rf_code3` | at least -10 %, at most 10 % | default | -1.981 | -1.538 | -1.411 | -2.493 | extracted core, schematic discriminator | met |
-| `switch_rf0_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5596 | 0.2871 | 0.3751 | 0.7237 | schematic | met |
-| `switch_rf1_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5596 | 0.2872 | 0.3752 | 0.7236 | schematic | met |
-| `switch_cf2_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5789 | 0.3084 | 0.3964 | 0.7415 | schematic | met |
-| `supply_current_pulse` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
-| `mn1_current` | at least 0.2 mA, at most 1 mA | default | 0.5285 | 0.3868 | 0.4849 | 0.5273 | schematic | met |
-| `bias_current_dc` | at least 30 uA, at most 100 uA | default |  | 64.43 |  | 84.5 | schematic | met |
-| `bias_supply_sensitivity` | at least -5 %, at most 5 % | default |  | 3.824 |  | 4.1 | schematic | met |
-| `supply_current_dc` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.8719 | 1.093 | 1.195 | schematic | met |
-| `supply_current_noise` | at least 0.5 mA, at most 2.5 mA | default | 1.216 | 0.8841 | 1.107 | 1.254 | extracted core, schematic discriminator | met |
-| `supply_current_jitter` | at least 0.5 mA, at most 2.5 mA | default | 1.217 | 0.8843 | 1.108 | 1.225 | extracted core, schematic discriminator | met |
-| `supply_current_power` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
-| `supply_current_loop` | at least 0.25 mA, at most 1.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core | met |
-| `bias_current_startup` | at least 30 uA, at most 100 uA | default | 85.39 | 64.41 | 78.58 | 84.48 | extracted core, schematic discriminator | met |
-| `startup_10ns` | at most 2 us | default | 1.131 | 1.652 | 1.608 | 0.9124 | extracted core, schematic discriminator | met |
-| `startup_1us` | at most 2 us | default | 0.9829 | 1.208 | 1.191 | 0.6184 | extracted core, schematic discriminator | met |
-| `ladder_residual` | at most 10 ps | default | 5.692 | 8.308 | 8.506 | 4.45 | extracted core, schematic discriminator | met |
+| `rf_code0` | at least -10 %, at most 10 % | default | -1.597 | -1.388 | -1.494 | -1.819 | extracted core, schematic discriminator | met |
+| `rf_code1` | at least -10 %, at most 10 % | default | -1.498 | -1.2 | -1.168 | -1.894 | extracted core, schematic discriminator | met |
+| `rf_code2` | at least -10 %, at most 10 % | default | -0.9573 | -0.5406 | -0.4766 | -1.424 | extracted core, schematic discriminator | met |
+| `rf_code3` | at least -10 %, at most 10 % | default | -1.949 | -1.538 | -1.411 | -2.493 | extracted core, schematic discriminator | met |
+| `switch_rf0_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5633 | 0.2871 | 0.3751 | 0.7237 | schematic | met |
+| `switch_rf1_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5633 | 0.2872 | 0.3752 | 0.7236 | schematic | met |
+| `switch_cf2_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5829 | 0.3084 | 0.3964 | 0.7415 | schematic | met |
+| `supply_current_pulse` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `mn1_current` | at least 0.2 mA, at most 1 mA | default | 0.5131 | 0.3868 | 0.4849 | 0.5273 | schematic | met |
+| `bias_current_dc` | at least 30 uA, at most 100 uA | default | 83.22 | 64.43 | 78.6 | 84.5 | schematic | met |
+| `bias_supply_sensitivity` | at least -5 %, at most 5 % | default | 3.708 | 3.824 | 3.524 | 4.1 | schematic | met |
+| `supply_current_dc` | at least 0.5 mA, at most 2.5 mA | default | 1.168 | 0.8719 | 1.093 | 1.195 | schematic | met |
+| `supply_current_noise` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.8841 | 1.107 | 1.254 | extracted core, schematic discriminator | met |
+| `supply_current_jitter` | at least 0.5 mA, at most 2.5 mA | default | 1.189 | 0.8843 | 1.108 | 1.225 | extracted core, schematic discriminator | met |
+| `supply_current_power` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `supply_current_loop` | at least 0.25 mA, at most 1.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core | met |
+| `bias_current_startup` | at least 30 uA, at most 100 uA | default | 83.2 | 64.41 | 78.58 | 84.48 | extracted core, schematic discriminator | met |
+| `startup_10ns` | at most 2 us | default | 1.235 | 1.691 | 1.581 | 0.906 | extracted core, schematic discriminator | met |
+| `startup_1us` | at most 2 us | default | 0.8717 | 1.239 | 1.216 | 0.6211 | extracted core, schematic discriminator | met |
+| `startup_vref_10ns` | at most 20 us | default | 10.7 | 11.84 | 13.65 | 8.269 | extracted core, schematic discriminator | met |
+| `startup_vref_1us` | at most 20 us | default | 10.26 | 11.44 | 13.2 | 7.844 | extracted core, schematic discriminator | met |
+| `startup_vref_10us` | at most 20 us | default | 7.833 | 8.991 | 10.57 | 5.726 | extracted core, schematic discriminator | met |
+| `ladder_residual` | at most 10 ps | default | 6.334 | 8.967 | 8.998 | 4.733 | extracted core, schematic discriminator | met |
 | `ladder_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `supply_current_model` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `supply_current_model` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
 | `burst_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `burst_vref_kick` | at most 0.2 mV | default | 0.0112 | 0.01055 | 0.01199 | 0.01041 | extracted core, schematic discriminator | met |
-| `burst_toa_shift_0p2pc` | at least -20 ps, at most 20 ps | default | -7.147 | -5.696 | -7.029 | -6.969 | extracted core, schematic discriminator | met |
-| `burst_toa_shift_1pc` | at least -20 ps, at most 20 ps | default | -16.86 | -4.462 | -17 | -15.68 | extracted core, schematic discriminator | met |
-| `supply_current_burst` | at least 0.5 mA, at most 2.5 mA | default | 1.215 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
-| `sink_vds` | at least 0.15 V | default | 0.2454 | 0.1651 | 0.2139 | 0.3051 | schematic | met |
-| `sink_vds_ib3` | at least 0.15 V | ib 3 | 0.2603 | 0.1777 | 0.2273 | 0.3184 | schematic | met |
-| `tail_margin` | at least 50 mV | default | 407.6 | 236.7 | 302.2 | 477.2 | schematic | met |
-| `tail_margin_ib3` | at least 50 mV | ib 3 | 392.1 | 224.8 | 289.7 | 464.6 | schematic | met |
-| `function_ib3` | at least 1 | ib 3 | 1 | 1 |  | 1 | extracted core, schematic discriminator | not measured |
-| `hysteresis_code0` | at least 0 mV, at most 0.15 mV | hys 0 | 0.0327 | 0.06589 |  | 0.02003 | extracted core, schematic discriminator | not measured |
-| `function_hys0` | at least 1 | hys 0 |  | 1 |  | 1 | extracted core, schematic discriminator | met |
-| `hysteresis_code1` | at least 0.15 mV, at most 1 mV | hys 1 | 0.2631 | 0.2492 |  | 0.2374 | extracted core, schematic discriminator | not measured |
-| `hysteresis_code2` | at least 0.15 mV, at most 1 mV | hys 2 | 0.4693 | 0.4134 |  | 0.4525 | extracted core, schematic discriminator | not measured |
-| `hysteresis_code3` | at least 0.5 mV, at most 1 mV | hys 3 | 0.7029 | 0.5981 |  | 0.693 | extracted core, schematic discriminator | not measured |
-| `baseline_spread` | at most 0.005 V | sigma of 20 samples | 0.004127 |  |  |  | extracted core, schematic discriminator | met |
+| `burst_vref_kick` | at most 0.2 mV | default | 0.0107 | 0.01053 | 0.01202 | 0.01036 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_0p2pc` | at least -20 ps, at most 20 ps | default | -6.771 | -5.498 | -6.827 | -6.83 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_1pc` | at least -20 ps, at most 20 ps | default | -15.53 | -3.93 | -16.14 | -15.24 | extracted core, schematic discriminator | met |
+| `supply_current_burst` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `sink_vds` | at least 0.15 V | default | 0.2425 | 0.1651 | 0.2139 | 0.3051 | schematic | met |
+| `sink_vds_ib3` | at least 0.15 V | ib 3 | 0.2564 | 0.1777 | 0.2273 | 0.3184 | schematic | met |
+| `tail_margin` | at least 50 mV | default | 421.1 | 236.7 | 302.2 | 477.2 | schematic | met |
+| `tail_margin_ib3` | at least 50 mV | ib 3 | 408.1 | 224.8 | 289.7 | 464.6 | schematic | met |
+| `function_ib3` | at least 1 | ib 3 | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
+| `hysteresis_code0` | at least 0 mV, at most 0.15 mV | hys 0 | 0.03416 | 0.06589 | 0.05188 | 0.007043 | extracted core, schematic discriminator | met |
+| `function_hys0` | at least 1 | hys 0 | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
+| `hysteresis_code1` | at least 0.15 mV, at most 1 mV | hys 1 | 0.2785 | 0.2519 | 0.2925 | 0.2376 | extracted core, schematic discriminator | met |
+| `hysteresis_code2` | at least 0.15 mV, at most 1 mV | hys 2 | 0.5016 | 0.4132 | 0.5084 | 0.4508 | extracted core, schematic discriminator | met |
+| `hysteresis_code3` | at least 0.5 mV, at most 1 mV | hys 3 | 0.7465 | 0.5981 | 0.7507 | 0.7042 | extracted core, schematic discriminator | met |
+| `baseline_spread` | at most 0.005 V | sigma of 20 samples | 0.00442 |  |  |  | extracted core, schematic discriminator | met |
+| `dac_bottom` | at most 0.147 V | default | 0.09816 | 0.08817 | 0.08848 | 0.1076 | schematic | met |
+| `dac_top` | at least 0.355 V | default | 0.4251 | 0.385 | 0.3807 | 0.4729 | schematic | met |
+| `dac_step` | at most 0.4 mV | default | 0.3301 | 0.2997 | 0.2949 | 0.3689 | schematic | met |
+| `dac_code_step` | at most 0.4 mV | default | 0.32 | 0.291 | 0.286 | 0.358 | schematic | met |
+| `dac_monotonic` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
+| `dac_model_monotonic` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
+| `dac_model_agreement` | at most 0.5 LSB | default | 0.1498 | 0.1628 | 0.1992 | 0.1288 | schematic | met |
+| `dac_settle` | at most 20 us | default | 12.23 | 14.92 | 15.64 | 9.2 | schematic | met |
+| `dac_carry_settle` | at most 20 us | default | 2.23 | 3.62 | 3.947 | 1.638 | schematic | met |
+| `dac_threshold_noise` | at most 0.1 mV | default | 0.02582 | 0.02195 | 0.02568 | 0.02468 | schematic | met |
+| `dac_function` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
+| `supply_current_dac` | at least 0.5 mA, at most 2.5 mA | default | 1.193 | 0.8863 | 1.11 | 1.231 | schematic | met |
+| `dac_string_current` | at least 3 uA, at most 9 uA | default | 5.143 | 4.183 | 4.023 | 6.742 | schematic | met |
 <!-- end of design rows -->
 
 ### Rows not met or open
 
 <!-- open rows: written by doc/datasheet.py -->
-- `time_walk_residual` (at most 10 ps) is open, and its worst figure is 8.139 ps at ss_cold. The open item reads: the Python model is not built yet, so the model bench prints no time_walk_residual_ps; the transistor ladder's own residual (ladder_residual) is met at every corner, 3.9 to 9.2 ps (signoff run signoff/frontend.toml on 2026-12-23, extracted core).
-- `model_agreement` (at most 15 %) is open, and its worst figure is 0.2251 % at ss_hot. The open item reads: the Python model is not built yet, so the model bench prints no agreement_pct.
-- `function_ib3` (at least 1) has no figure at ss_hot, and its worst figure elsewhere is 1 at tt ib=3.
-- `hysteresis_code0` (at least 0 mV, at most 0.15 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.02003 mV at ff_cold hys=0.
-- `hysteresis_code1` (at least 0.15 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.2374 mV at ff_cold hys=1.
-- `hysteresis_code2` (at least 0.15 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.4134 mV at ss_cold hys=2.
-- `hysteresis_code3` (at least 0.5 mV, at most 1 mV) has no figure at ss_hot, and its worst figure elsewhere is 0.5981 mV at ss_cold hys=3.
+Every row of the run is met.
 <!-- end of open rows -->
 
 ### What each row measures
@@ -262,6 +286,9 @@ margins, currents and corner cases that the specification's rows rely on.
 | `bias_current_startup` | Bias supply current at the operating point of the start-up bench | `startup.idd_ua` |
 | `startup_10ns` | FOL within 1 mV of its operating point after a 10 ns supply ramp, whole front end | `startup.settle_10ns_us` |
 | `startup_1us` | FOL within 1 mV of its operating point after a 1 us supply ramp, whole front end | `startup.settle_1us_us` |
+| `startup_vref_10ns` | VREF within one DAC step of its final value after a 10 ns supply ramp, DAC on VTH at the code 5 mV above FOL | `startup.vref_settle_10ns_us` |
+| `startup_vref_1us` | VREF within one DAC step of its final value after a 1 us supply ramp, DAC on VTH at the code 5 mV above FOL | `startup.vref_settle_1us_us` |
+| `startup_vref_10us` | VREF within one DAC step of its final value after a 10 us supply ramp, DAC on VTH at the code 5 mV above FOL | `startup.vref_settle_10us_us` |
 | `ladder_residual` | Rms residual of a cubic fit of TOA on TOT over the Landau sample, from the transistor charge ladder (6 fC to 60 pC) | `model.transistor_residual_ps` |
 | `ladder_fires` | Every ladder hit from 6 fC to 60 pC fires exactly once and recovers | `model.ladder_fires_ok` |
 | `supply_current_model` | Front-end supply current of the ladder bench before its first hit | `model.idd_ma` |
@@ -281,6 +308,19 @@ margins, currents and corner cases that the specification's rows rely on.
 | `hysteresis_code2` | Input-referred hysteresis at hysteresis code 2 | `pulse.hysteresis_mv` |
 | `hysteresis_code3` | Input-referred hysteresis at hysteresis code 3 | `pulse.hysteresis_mv` |
 | `baseline_spread` | Standard deviation of the discriminator baseline (threshold scan) over 20 mismatch samples at tt | `pulse.baseline_v` |
+| `dac_bottom` | DAC output at code 0, below the lowest FOL baseline by 4 sigma of its spread | `dac.dac_bottom_v` |
+| `dac_top` | DAC output at code 1023, above the highest FOL baseline by 4 sigma of its spread and 5 mV | `dac.dac_top_v` |
+| `dac_step` | Largest step over all codes of 100 strings drawn with the unit resistor's mismatch (model) | `dac.dac_step_max_mv` |
+| `dac_code_step` | Largest step between neighbouring codes read on transistors (ends, mid-scale carry, scan and threshold codes) | `dac.dac_code_step_max_mv` |
+| `dac_monotonic` | Codes read on transistors rise with the code | `dac.dac_monotonic` |
+| `dac_model_monotonic` | Every code of 100 strings drawn with the unit resistor's mismatch lies above the one before (model) | `dac.dac_model_monotonic` |
+| `dac_model_agreement` | Largest distance between the string model and the codes read on transistors | `dac.dac_model_error_lsb` |
+| `dac_settle` | VREF within one DAC step of its final value after a full-scale code step (0 to 1023) | `dac.dac_settle_us` |
+| `dac_carry_settle` | VREF within one DAC step of its final value after the mid-scale carry (511 to 512) | `dac.dac_carry_settle_us` |
+| `dac_threshold_noise` | Threshold noise at VREF with the DAC driving the filter, 1 kHz to 5 GHz | `dac.vn_vref_mv` |
+| `dac_function` | DAC on VTH at the first code 5 mV above the baseline scanned over its codes: each 6 and 15 fC pulse fires exactly once and TOT rises with charge | `dac.fires_ok` |
+| `supply_current_dac` | Front-end and DAC supply current of the dac bench before the first hit | `dac.idd_ma` |
+| `dac_string_current` | DAC supply current, nearly all of it the divider's | `dac.dac_idd_ua` |
 <!-- end of definitions -->
 
 ## Recovery after large hits
@@ -299,9 +339,9 @@ delay below.
 <!-- recovery: written by doc/datasheet.py -->
 | Corner | TOA shift after 5 pC (ps) | TOA shift after 60 pC (ps) |
 |---|---|---|
-| tt | 42 | 77 |
-| ss_cold | 145 | 178 |
-| ss_hot | 83 | 124 |
+| tt | 40 | 70 |
+| ss_cold | 143 | 175 |
+| ss_hot | 82 | 123 |
 | ff_cold | 17 | 35 |
 <!-- end of recovery -->
 
@@ -320,9 +360,13 @@ TOA and TOT against charge on the transistor ladder of the model bench.
 
 TOA against TOT on the transistor ladder, with the cubic fitted over the Landau sample, and the residual of each ladder hit against its charge. Most of the sample lies below 50 fC, so the rms over the sample is far smaller than the residual of the largest hits.
 
-Jitter terms of the model against charge, summed in quadrature to the total. The leading- and trailing-edge terms are estimates, vn over dV/dt. Not drawn: build/datasheet/tt/spec/model/tt/model_terms.csv is missing, and `model` is on the open list (`signoff/pending`: the Python model of jitter, quantization and time walk (model/) is not built yet).
+![jitter_terms](plots/jitter_terms.png)
 
-Transfer and DNL of the threshold DAC from the model, with the codes simulated on transistors as points. Not drawn: spec/dac/tt is missing from every run folder (build/datasheet/tt, build/datasheet/ss_cold, build/datasheet/ss_hot, build/datasheet/ff_cold), and `dac` is on the open list (`signoff/pending`: the 10-bit resistor-string threshold DAC is not built yet).
+Jitter terms of the model against charge, summed in quadrature to the total. The leading- and trailing-edge terms are estimates, vn over dV/dt.
+
+![dac](plots/dac.png)
+
+Transfer and DNL of the threshold DAC from the model, with the codes simulated on transistors as points.
 
 ![core layout](core_layout.png)
 
@@ -336,7 +380,28 @@ runs DRC, LVS and extraction and holds the core's output noise with 3.4 pF at
 IN to the specification's 1.0 mV.
 
 <!-- core: written by doc/datasheet.py -->
-The core's own sign-off run (`build/signoff/core`) is absent, so its DRC, LVS, area and output-noise figures are not shown here. You can make it with `signoff run signoff/core.toml`.
+The core's own sign-off run (`build/signoff/core`, 1.6c, written 2026-12-23 08:57 UTC) ends in SIGNOFF PASS.
+
+| Check | Status | Items passed |
+|---|---|---|
+| lock | pass | 1 of 1 |
+| drc | pass | 1 of 1 |
+| lvs | pass | 1 of 1 |
+| pex | pass | 1 of 1 |
+| lef | n/a | 0 of 0 |
+| spec | pass | 2 of 2 |
+| rebuilt | n/a | 0 of 0 |
+| goals | n/a | 0 of 0 |
+| faults | pass | 1 of 1 |
+
+The area is 17,509 um2 (`core.area_um2`).
+
+| Row | Place | Figure | Unit |
+|---|---|---|---|
+| `core_output_noise` | tt | 0.4968 | mV |
+| `core_output_noise` | ss_cold | 0.4266 | mV |
+| `core_output_noise` | ss_hot | 0.504 | mV |
+| `core_output_noise` | ff_cold | 0.4386 | mV |
 <!-- end of core -->
 
 ## Regenerating this datasheet
