@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from model import dac as dac_model
 
-from . import posts, rawfile, waveform
+from . import ladder, posts, rawfile, waveform
 from .waveform import MeasureError
 
 CHAIN_TEMPLATE = Path("benches/dac.sp")
@@ -54,11 +53,8 @@ VREF = "v(xfe.vref)"
 UNIT_CURRENT = 1e-3
 END_CURRENT = 10e-6
 
-# levels above the leaf cells, included when the netlist does not define them
-LEVELS = (("core", Path("circuits/core.spice")), ("frontend", Path("circuits/frontend.spice")))
 SETTINGS = (("rf", 2), ("ib", 0), ("hys", 1))
 
-NGSPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 # A gmin or source stepping that fails and is followed by one that completes is
 # no error, so "failed" counts only as a failed measure's own line. Each stop of
 # the transient prints "simulation interrupted", which is no error either.
@@ -83,12 +79,6 @@ def fill(template, fields):
     return text
 
 
-def levels_to_include(netlist_text, root):
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text,
-                                                   re.IGNORECASE | re.MULTILINE)}
-    return [root / path for name, path in LEVELS if name not in defined]
-
-
 def settings():
     return {name: int(float(os.environ.get(f"SIGNOFF_{name.upper()}", default)))
             for name, default in SETTINGS}
@@ -99,7 +89,7 @@ def bench_deck(template, root, header, netlist, codes, read_codes=()):
     return fill(template, {
         "@HEADER@": str(header),
         "@NETLIST@": str(netlist),
-        "@LEVELS@": "\n".join(f".include {path}" for path in levels_to_include(netlist_text, root)),
+        "@LEVELS@": "\n".join(f".include {path}" for path in ladder.levels_to_include(netlist_text, root)),
         "@ROOT@": str(root),
         "@RF@": str(codes["rf"]),
         "@IB@": str(codes["ib"]),
@@ -178,20 +168,6 @@ def units_deck(template, header, mismatch, geometry):
 
 
 # ngspice logs
-
-def run_ngspice(folder, deck, log):
-    """Run one deck in batch mode; any error or failed measure fails the run."""
-    (folder / ".spiceinit").write_text(NGSPICE_INIT)
-    with open(folder / log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
-    trouble = NGSPICE_TROUBLE.search(text)
-    if result.returncode != 0 or trouble:
-        where = trouble.group(0) if trouble else f"exit status {result.returncode}"
-        raise DacError(f"ngspice failed on {deck} ({where}); see {folder / log}")
-    return text
-
 
 def number(text):
     try:
@@ -470,7 +446,7 @@ def environment():
 def run_deck(folder, template, name, root, header, netlist, codes, read_codes=()):
     deck = bench_deck(template.read_text(), root, header, netlist, codes, read_codes)
     (folder / name).write_text(deck)
-    return run_ngspice(folder, name, name.replace(".sp", ".log"))
+    return ladder.run_ngspice(folder, name, name.replace(".sp", ".log"), NGSPICE_TROUBLE)
 
 
 def main():
@@ -485,7 +461,7 @@ def main():
         logs = {}
         for kind, name, mismatch in UNITS_DECKS:
             (folder / name).write_text(units_deck(UNITS_TEMPLATE.read_text(), header, mismatch, geometry))
-            logs[kind] = run_ngspice(folder, name, name.replace(".sp", ".log"))
+            logs[kind] = ladder.run_ngspice(folder, name, name.replace(".sp", ".log"), NGSPICE_TROUBLE)
 
         print("scanning the baseline over the codes, then hits and code steps, in one transient",
               flush=True)
@@ -517,7 +493,7 @@ def main():
                                         figures["dac_tap_kohm"], code)
         figures.update(model)
         write_tables(folder, transfer, transistor)
-    except (DacError, dac_model.DacModelError, MeasureError, rawfile.RawFileError, KeyError,
+    except (DacError, ladder.LadderError, dac_model.DacModelError, MeasureError, rawfile.RawFileError, KeyError,
             IndexError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

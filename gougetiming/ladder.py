@@ -138,14 +138,18 @@ def deck_text(template, root, header, netlist, charges, codes):
     return text
 
 
-def run_ngspice(folder, deck, log):
-    """Run one deck in batch mode; any error or failed measure fails the run."""
+def run_ngspice(folder, deck, log, trouble_pattern=NGSPICE_TROUBLE):
+    """Run one deck in batch mode; any error or failed measure fails the run.
+
+    A bench whose deck stops and resumes its transient passes a pattern of
+    its own, because ngspice then reports each stop as an interruption.
+    """
     (folder / ".spiceinit").write_text(NGSPICE_INIT)
     with open(folder / log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = (folder / log).read_text(errors="replace")
-    trouble = NGSPICE_TROUBLE.search(text)
+    trouble = trouble_pattern.search(text)
     if result.returncode != 0 or trouble:
         where = trouble.group(0) if trouble else f"exit status {result.returncode}"
         raise LadderError(f"ngspice failed on {deck} ({where}); see {folder / log}")
