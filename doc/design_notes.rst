@@ -375,3 +375,11 @@ Threshold search started too low at ss_hot
    The search took the step from the last two codes of the scan, which
    still carried settling error. It takes the step from the first two codes
    and runs eight steps.
+
+Threshold scan too small behind the filter
+   With 200 kohm and 6 pF on VREF, the scan's 6 mV triangle reached only
+   about 4 mV at VREF, and at ff with high passives OUT never switched at
+   hysteresis code 3, so the measure failed (``signoff sim
+   crossings/crossings.toml pulse --corner ff_high_passives`` on a scratch
+   copy, 2026-12-23). The scan ramps 8 mV with a 1 us hold at the top, and
+   the bisection before it runs to about 1 uV.
