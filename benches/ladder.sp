@@ -1,4 +1,4 @@
-* Charge ladder: threshold scan, then one hit a transient
+* Charge ladder: hits at the scanned threshold, one a transient
 * Template of the model bench; gougetiming.ladder fills in the @...@ fields.
 .include @HEADER@
 .include @NETLIST@
@@ -22,55 +22,7 @@ set num_threads=1
 set filetype=binary
 set mid = "$&half_swing"
 
-* bisect for the threshold at which OUT switches, to about 1 mV
-set scan_low = 0.05
-set scan_high = 0.75
-repeat 10
-  let middle = ($scan_low + $scan_high) / 2
-  set middle = "$&middle"
-  alter v.xvth.vlevel dc = $middle
-  op
-  if v(out) > $mid
-    set scan_low = $middle
-  else
-    set scan_high = $middle
-  end
-end
-
-* ramp VREF up 6 mV and back through that point, as the pulse bench does
-let start = ($scan_low + $scan_high) / 2 - 3m
-alter v.xvth.vlevel dc = $&start
-alter @v.xvth.vscan[pulse] = [ 0 6m 0.2u 3u 3u 1n 10u ]
-save v(out) v(xfe.vref)
-tran 2n 6.4u 0 5n
-meas tran t_up when v(out)=$mid fall=1
-meas tran t_down when v(out)=$mid rise=1
-meas tran switch_up find v(xfe.vref) at=t_up
-meas tran switch_down find v(xfe.vref) at=t_down
-let baseline_v = (switch_up + switch_down) / 2
-let hysteresis_mv = (switch_up - switch_down) * 1k
-echo "baseline_v = $&baseline_v"
-echo "hysteresis_mv = $&hysteresis_mv"
-alter @v.xvth.vscan[pulse] = [ 0 0 0 1u 1u 1n 10u ]
-
-* set the threshold 5 mV above the baseline
-let threshold_v = baseline_v + 5m
-alter v.xvth.vlevel dc = $&threshold_v
-echo "threshold_v = $&threshold_v"
-
-* thresholds one step either side, kept as variables past destroy
-let vth_below = threshold_v - @STEP@
-let vth_above = threshold_v + @STEP@
-set vth_below = "$&vth_below"
-set vth_above = "$&vth_above"
-destroy all
-delete all
-
-* hits, one a transient, each written on its own
-save v(xfe.fol) v(out) i(v.xvdda.vsource) i(v.xvddd.vsource)
+* hits, each written on its own
 @HITS@
-
-* 15 fC either side of the threshold
-@STEPS@
 .endc
 .end

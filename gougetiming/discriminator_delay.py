@@ -10,8 +10,6 @@ from . import rawfile, waveform
 from .waveform import MeasureError
 
 TEMPLATE = Path("benches/discriminator_delay.sp")
-DECK = "discriminator_delay.sp"
-LOG = "discriminator_delay.log"
 TABLE = "discriminator_delay.csv"
 
 OVERDRIVE_POINTS = 8
@@ -30,6 +28,11 @@ SHAPE_TOLERANCE = 2e-4
 
 def raw_name(index):
     return f"delay_{index:03d}.raw"
+
+
+def group_names(number):
+    """Deck and log of one group of delay runs."""
+    return f"discriminator_delay_group{number}.sp", f"discriminator_delay_group{number}.log"
 
 
 # stimulus

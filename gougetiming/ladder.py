@@ -4,7 +4,7 @@ import csv
 import os
 import re
 import subprocess
-import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -14,29 +14,43 @@ from . import rawfile, waveform
 from .waveform import MeasureError
 
 TEMPLATE = Path("benches/ladder.sp")
-DECK = "ladder.sp"
-LOG = "ladder.log"
+SCAN_TEMPLATE = Path("benches/ladder_scan.sp")
+SCAN_DECK = "ladder_scan.sp"
+SCAN_LOG = "ladder_scan.log"
 TABLE = "ladder.csv"
 
 # levels above the leaf cells, included when the netlist does not define them
 LEVELS = (("core", Path("circuits/core.spice")), ("frontend", Path("circuits/frontend.spice")))
 SETTINGS = (("rf", 2), ("ib", 0), ("hys", 1))
 
-HIT_TIME = 10e-9
+# ngspice processes that share the hits and the delay runs, whatever the machine
+PROCESSES = 3
+
+# The record before the hit is the operating point, flat to a nanovolt, so
+# 2 ns of it is enough for the idle current and FOL's rest level.
+HIT_TIME = 2e-9
+# Every hit keeps its 10 ps step. Larger or adaptive steps moved TOA or TOT by
+# 0.9 to 73 ps, and the adaptive step that came closest took twice the time
+# points (doc/attempts/model_bench_time.rst).
 MAX_STEP = 10e-12
+# A hit ends 15 ns after OUT falls. FOL's rebound after a hit peaks 6 to 10 ns
+# after the fall, at least 4.3 mV under the threshold, and a second firing
+# would start before that peak, so 15 ns sees it with 5 ns to spare.
+TAIL = 15e-9
+# A hit that has not fired and fallen by then stops there and fails.
+BOUND = HIT_TIME + 100e-9
 # 15 fC with VTH one step either side of the threshold, for dTOA/dVTH
 STEP_FC = 15.0
 STEP_MV = 1.0
 STEP_SIDES = ("below", "above")
 STEP_MAX_STEP = 5e-12
-# The step runs need only the leading edge and a clean recovery, so they stop 30 ns after the hit.
-STEP_RECORD_END = 40e-9
 REFERENCE_FC = 50.0
-IDLE = (2e-9, HIT_TIME - 0.5e-9)
+IDLE = (0.5e-9, HIT_TIME - 0.5e-9)
 QUIET = 10e-9
 
 SAVED = ("v(xfe.fol)", "v(out)", "i(v.xvdda.vsource)", "i(v.xvddd.vsource)")
 SUPPLY_CURRENTS = SAVED[2:]
+SCAN_FIGURES = ("baseline_v", "hysteresis_mv", "threshold_v")
 
 NGSPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 # A gmin stepping that fails and is followed by one that completes is no error,
@@ -44,6 +58,13 @@ NGSPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset no
 NGSPICE_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
                              r"|timestep too small|iteration limit|interrupted|no such vector",
                              re.IGNORECASE | re.MULTILINE)
+# A hit stops at its edges and resumes, and ngspice reports each stop as an
+# interruption. The first stop of each hit is also reported as "Too many
+# iterations without convergence", the message left by the operating point's
+# dynamic gmin stepping, so neither counts; a record cut short fails instead.
+HIT_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
+                         r"|timestep too small|iteration limit|no such vector|no such variable",
+                         re.IGNORECASE | re.MULTILINE)
 
 
 class LadderError(Exception):
@@ -72,9 +93,18 @@ def raw_name(charge_fc):
     return f"ladder_{label(charge_fc)}fc.raw"
 
 
-def record_end(charge_fc):
-    """End of a hit's transient, to 0.1 ns: 50 ns after the hit at 6 fC, 130 ns at 60 pC."""
-    return round((HIT_TIME + 50e-9 + 20e-9 * np.log10(charge_fc / 6)) * 1e10) / 1e10
+def step_raw_name(side):
+    return f"ladder_{label(STEP_FC)}fc_{side}.raw"
+
+
+def hit_cost(charge_fc, max_step=MAX_STEP):
+    """Expected time points of one hit, to weigh the groups.
+
+    OUT falls about 5 ns after the hit at 6 fC and 3.5 ns later for each
+    decade of charge, and the record runs on for TAIL.
+    """
+    fall = HIT_TIME + 5e-9 + 3.5e-9 * np.log10(charge_fc / LADDER_FC[0])
+    return (fall + TAIL) / max_step
 
 
 # deck
@@ -85,29 +115,54 @@ def levels_to_include(netlist_text, root):
     return [root / path for name, path in LEVELS if name not in defined]
 
 
-def step_raw_name(side):
-    return f"ladder_{label(STEP_FC)}fc_{side}.raw"
+def planned_runs(levels, charges=LADDER_FC):
+    """Every hit of the ladder and the two threshold steps, with its VTH and expected cost.
+
+    levels holds the scan's threshold and the two steps as the scan printed
+    them, so every group uses exactly those values.
+    """
+    runs = [{"title": f"{charge:g} fC", "charge_fc": charge, "raw": raw_name(charge),
+             "vth": levels["threshold_v"], "max_step": MAX_STEP} for charge in charges]
+    runs += [{"title": f"{STEP_FC:g} fC, threshold {STEP_MV:g} mV {side}", "charge_fc": STEP_FC,
+              "raw": step_raw_name(side), "vth": levels[f"vth_{side}"], "max_step": STEP_MAX_STEP}
+             for side in STEP_SIDES]
+    for run in runs:
+        run["cost"] = hit_cost(run["charge_fc"], run["max_step"])
+    return runs
 
 
-def hit_commands(charge_fc, raw=None, max_step=MAX_STEP, end=None):
-    """Control lines of one hit: triangle of 500 ps rise and 1 ns fall out of IN."""
-    peak = charge_fc * 1e-15 / 0.75e-9
+def hit_commands(run):
+    """Control lines of one hit: triangle of 500 ps rise and 1 ns fall out of IN.
+
+    The transient stops as OUT rises and as it falls, then runs on for TAIL.
+    Each stop is deleted once met, since a stop that holds would end every
+    later step at once.
+    """
+    peak = run["charge_fc"] * 1e-15 / 0.75e-9
     start = HIT_TIME
     source = f"[ 0 0 {start:.4g} 0 {start + 0.5e-9:.4g} {peak:.6e} {start + 1.5e-9:.4g} 0 ]"
+    save = f"save {' '.join(SAVED)}"
     return "\n".join((
-        f"* {charge_fc:g} fC",
+        f"* {run['title']}",
+        f"alter v.xvth.vlevel dc = {run['vth']}",
         f"alter @i.xsensor.isignal[pwl] = {source}",
-        f"tran {max_step:.3g} {end or record_end(charge_fc):.6g}",
-        f"write {raw or raw_name(charge_fc)} {' '.join(SAVED)}",
+        save,
+        "stop when v(out) > $mid",
+        f"tran {run['max_step']:.3g} {BOUND:.6g} 0 {run['max_step']:.3g}",
+        "delete all",
+        save,
+        "stop when v(out) < $mid",
+        "resume",
+        "delete all",
+        save,
+        f"let tail_end = time[length(time) - 1] + {TAIL:.6g}",
+        'set tail_end = "$&tail_end"',
+        "stop when time > $tail_end",
+        "resume",
+        f"write {run['raw']} {' '.join(SAVED)}",
+        "delete all",
         "destroy all",
     ))
-
-
-def step_commands(side):
-    """The 15 fC hit with VTH one step below or above the threshold, on a finer time step."""
-    return "\n".join((f"* threshold {STEP_MV:g} mV {side}",
-                      f"alter v.xvth.vlevel dc = $vth_{side}",
-                      hit_commands(STEP_FC, step_raw_name(side), STEP_MAX_STEP, STEP_RECORD_END)))
 
 
 def settings():
@@ -115,7 +170,7 @@ def settings():
             for name, default in SETTINGS}
 
 
-def deck_text(template, root, header, netlist, charges, codes):
+def deck_text(template, root, header, netlist, codes, runs=()):
     netlist_text = Path(netlist).read_text()
     fields = {
         "@HEADER@": str(header),
@@ -125,9 +180,8 @@ def deck_text(template, root, header, netlist, charges, codes):
         "@RF@": str(codes["rf"]),
         "@IB@": str(codes["ib"]),
         "@HYS@": str(codes["hys"]),
-        "@HITS@": "\n\n".join(hit_commands(charge) for charge in charges),
         "@STEP@": f"{STEP_MV:g}m",
-        "@STEPS@": "\n\n".join(step_commands(side) for side in STEP_SIDES),
+        "@HITS@": "\n\n".join(hit_commands(run) for run in runs),
     }
     text = template
     for field, value in fields.items():
@@ -138,33 +192,94 @@ def deck_text(template, root, header, netlist, charges, codes):
     return text
 
 
+# ngspice
+
+def write_init(folder):
+    """Write the folder's .spiceinit, unless it already holds exactly that."""
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file() or path.read_text() != NGSPICE_INIT:
+        path.write_text(NGSPICE_INIT)
+
+
+def run_deck(folder, deck, log, trouble_pattern=NGSPICE_TROUBLE):
+    """Run one deck in batch mode; return its log and the CPU seconds that ngspice took.
+
+    Any error or failed measure fails the run.
+    """
+    with open(Path(folder) / log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (Path(folder) / log).read_text(errors="replace")
+    trouble = trouble_pattern.search(text)
+    if process.returncode != 0 or trouble:
+        where = trouble.group(0) if trouble else f"exit status {process.returncode}"
+        raise LadderError(f"ngspice failed on {deck} ({where}); see {Path(folder) / log}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, deck, log, trouble_pattern=NGSPICE_TROUBLE):
     """Run one deck in batch mode; any error or failed measure fails the run.
 
     A bench whose deck stops and resumes its transient passes a pattern of
     its own, because ngspice then reports each stop as an interruption.
     """
-    (folder / ".spiceinit").write_text(NGSPICE_INIT)
-    with open(folder / log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
-    trouble = trouble_pattern.search(text)
-    if result.returncode != 0 or trouble:
-        where = trouble.group(0) if trouble else f"exit status {result.returncode}"
-        raise LadderError(f"ngspice failed on {deck} ({where}); see {folder / log}")
-    return text
+    write_init(folder)
+    return run_deck(folder, deck, log, trouble_pattern)[0]
+
+
+def run_parallel(folder, decks, trouble_pattern=NGSPICE_TROUBLE, processes=PROCESSES):
+    """Run (deck, log) pairs side by side, at most processes at once.
+
+    Returns the log and CPU seconds of each deck, in the order given. Every
+    deck runs to its end before a failure is raised.
+    """
+    write_init(folder)
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        futures = [pool.submit(run_deck, folder, deck, log, trouble_pattern) for deck, log in decks]
+        wait(futures)
+    return [future.result() for future in futures]
+
+
+def share(costs, count=PROCESSES):
+    """Indices of costs split into at most count groups of near-equal total cost.
+
+    The largest cost goes first, each to the group with the least so far;
+    ties go to the lower index, so the split depends on the costs alone.
+    """
+    if count < 1:
+        raise ValueError("at least one group is needed")
+    order = sorted(range(len(costs)), key=lambda index: (-costs[index], index))
+    groups = [[] for _ in range(count)]
+    totals = [0.0] * count
+    for index in order:
+        lightest = min(range(count), key=lambda group: (totals[group], group))
+        groups[lightest].append(index)
+        totals[lightest] += costs[index]
+    return [sorted(group) for group in groups if group]
 
 
 def printed(text, name):
     """A figure that ngspice echoed as 'name = number'."""
+    return float(printed_text(text, name))
+
+
+def printed_text(text, name):
+    """The text of a figure that ngspice echoed as 'name = number', checked to be a number."""
     found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise LadderError(f"the ngspice log holds {len(found)} lines for {name}")
     try:
-        return float(found[0])
+        float(found[0])
     except ValueError:
         raise LadderError(f"{name} is not a number: {found[0]!r}") from None
+    return found[0]
+
+
+def scan_levels(log):
+    """Threshold and the two step thresholds as the scan printed them."""
+    return {name: printed_text(log, name) for name in ("threshold_v", "vth_below", "vth_above")}
 
 
 # edges
@@ -177,12 +292,28 @@ def single_firing(time, out, level, hit_time, quiet=QUIET):
     """
     found = waveform.pulses(time, out, level, time[0], time[-1])
     count = len(found) + (1 if out[0] >= level else 0)
-    if count != 1:
+    if count != 1 or not found:
         return count, None
     lead, trail = found[0]
     if lead < hit_time or trail is None or trail > time[-1] - quiet:
         return count, None
     return count, (lead, trail)
+
+
+def record_needed(time, out, level):
+    """Time in s to which a hit's record must run: TAIL after OUT first falls, else the bound."""
+    falls = waveform.crossings(time, out, level, "fall")
+    return min(falls[0] + TAIL, BOUND) if falls.size else BOUND
+
+
+def read_hit(folder, raw, level):
+    """Time and OUT of one hit, checked to run as far as its stops allow."""
+    plot = rawfile.plot_named(Path(folder) / raw, "transient")
+    time, out = plot["time"], plot["v(out)"]
+    needed = record_needed(time, out, level)
+    if time[-1] < needed - 1e-12:
+        raise MeasureError(f"{raw} ends at {time[-1]:.4g} s, before its {needed:.4g} s")
+    return time, out
 
 
 def idle_current_ma(plot, start, stop):
@@ -194,12 +325,8 @@ def measure_ladder(folder, charges, level):
     """TOA and TOT in ns and the firing count of each hit, from its raw file."""
     hits = []
     for charge in charges:
-        plot = rawfile.plot_named(folder / raw_name(charge), "transient")
-        time = plot["time"]
-        if time[-1] < record_end(charge) - 1e-12:
-            raise MeasureError(f"{raw_name(charge)} ends at {time[-1]:.4g} s, before its "
-                               f"{record_end(charge):.4g} s")
-        count, edges = single_firing(time, plot["v(out)"], level, HIT_TIME)
+        time, out = read_hit(folder, raw_name(charge), level)
+        count, edges = single_firing(time, out, level, HIT_TIME)
         toa, tot = ((edges[0] - HIT_TIME) * 1e9, (edges[1] - edges[0]) * 1e9) if edges else (None, None)
         hits.append({"charge_fc": charge, "firings": count, "toa_ns": toa, "tot_ns": tot})
     return hits
@@ -209,11 +336,8 @@ def measure_steps(folder, level):
     """TOA in ns of the 15 fC hit with VTH below and above the threshold."""
     toa = {}
     for side in STEP_SIDES:
-        plot = rawfile.plot_named(folder / step_raw_name(side), "transient")
-        if plot["time"][-1] < STEP_RECORD_END - 1e-12:
-            raise MeasureError(f"{step_raw_name(side)} ends at {plot['time'][-1]:.4g} s, before "
-                               f"{STEP_RECORD_END:.4g} s")
-        count, edges = single_firing(plot["time"], plot["v(out)"], level, HIT_TIME)
+        time, out = read_hit(folder, step_raw_name(side), level)
+        count, edges = single_firing(time, out, level, HIT_TIME)
         if edges is None:
             raise LadderError(f"the {STEP_FC:g} fC hit with VTH {side} the threshold fired "
                               f"{count} times or did not recover")
@@ -228,6 +352,20 @@ def write_table(path, hits):
         for hit in hits:
             writer.writerow([hit["charge_fc"], raw_name(hit["charge_fc"]), hit["firings"],
                              hit["toa_ns"], hit["tot_ns"]])
+
+
+def tot_steps(tot_ns):
+    """1 when TOT rises from each ladder charge to the next, else 0, and the smallest step in ns.
+
+    A step is the next charge's TOT less this one's, so it is negative where TOT falls.
+    """
+    tot = np.asarray(tot_ns, dtype=float)
+    if tot.ndim != 1 or tot.size < 2:
+        raise LadderError(f"TOT steps need at least two charges, not {tot.size}")
+    if not np.all(np.isfinite(tot)):
+        raise LadderError("a TOT of the ladder is not a number")
+    steps = np.diff(tot)
+    return int(np.all(steps > 0)), float(steps.min())
 
 
 # residual
@@ -279,20 +417,34 @@ def environment(name):
     return value
 
 
-def simulate(folder, root, charges):
-    """Write and run the ladder deck; return the ngspice log."""
+def write_scan(folder, root):
+    """Write the threshold scan's deck; return its deck and log names."""
+    template = (root / SCAN_TEMPLATE).read_text()
+    text = deck_text(template, root, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                     settings())
+    (Path(folder) / SCAN_DECK).write_text(text)
+    return SCAN_DECK, SCAN_LOG
+
+
+def write_groups(folder, root, runs, groups):
+    """Write one deck for each group of runs; return their deck and log names."""
     template = (root / TEMPLATE).read_text()
-    text = deck_text(template, root, environment("SIGNOFF_HEADER"),
-                     environment("SIGNOFF_NETLIST"), charges, settings())
-    (folder / DECK).write_text(text)
-    print(f"running {len(charges)} hits from {charges[0]:g} to {charges[-1]:g} fC in {folder}",
-          file=sys.stderr)
-    return run_ngspice(folder, DECK, LOG)
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    decks = []
+    for number, group in enumerate(groups, 1):
+        deck = f"ladder_group{number}.sp"
+        text = deck_text(template, root, header, netlist, settings(), [runs[index] for index in group])
+        (Path(folder) / deck).write_text(text)
+        decks.append((deck, deck.replace(".sp", ".log")))
+    return decks
 
 
 def figures_of(hits, log, idd_ma, sample_fc):
-    """Every figure of the bench, and the reasons it must fail, if any."""
-    figures = {name: printed(log, name) for name in ("baseline_v", "hysteresis_mv", "threshold_v")}
+    """Every figure of the bench, and the reasons it must fail, if any.
+
+    log is the threshold scan's.
+    """
+    figures = {name: printed(log, name) for name in SCAN_FIGURES}
     figures["idd_ma"] = idd_ma
     problems = []
     for hit in hits:
@@ -317,4 +469,5 @@ def figures_of(hits, log, idd_ma, sample_fc):
         tot = [hit["tot_ns"] for hit in hits]
         figures["toa_late_ps"] = late_toa_ps(charges, toa)
         figures["transistor_residual_ps"] = transistor_residual_ps(charges, toa, tot, sample_fc)
+        figures["tot_rises_ok"], figures["tot_step_min_ns"] = tot_steps(tot)
     return figures, problems

@@ -2,6 +2,7 @@
 
 import csv
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,13 +33,13 @@ def say(text):
 
 # noise
 
-def simulate_noise(folder, root):
+def write_noise(folder, root):
+    """Write the noise deck; return its deck and log names."""
     template = (root / NOISE_TEMPLATE).read_text()
     text = ladder.deck_text(template, root, ladder.environment("SIGNOFF_HEADER"),
-                            ladder.environment("SIGNOFF_NETLIST"), (), ladder.settings())
+                            ladder.environment("SIGNOFF_NETLIST"), ladder.settings())
     (folder / NOISE_DECK).write_text(text)
-    say(f"running the noise analyses at FOL and stage 3 in {folder}")
-    ladder.run_ngspice(folder, NOISE_DECK, NOISE_LOG)
+    return NOISE_DECK, NOISE_LOG
 
 
 def noise_mv(path):
@@ -55,14 +56,21 @@ def noise_mv(path):
 # discriminator delay
 
 def simulate_delay(folder, root, families, grids, rest_v):
+    """Run the delay runs in groups of near-equal length, side by side."""
     planned = discriminator_delay.runs(families, grids, rest_v * 1e3)
     template = (root / discriminator_delay.TEMPLATE).read_text()
-    text = discriminator_delay.deck_text(template, root, ladder.environment("SIGNOFF_HEADER"),
-                                         ladder.environment("SIGNOFF_NETLIST"), ladder.settings()["hys"],
-                                         rest_v, planned)
-    (folder / discriminator_delay.DECK).write_text(text)
-    say(f"running {len(planned)} discriminator delay runs in {folder}")
-    ladder.run_ngspice(folder, discriminator_delay.DECK, discriminator_delay.LOG)
+    header, netlist = ladder.environment("SIGNOFF_HEADER"), ladder.environment("SIGNOFF_NETLIST")
+    groups = ladder.share([run["time_ns"][-1] for run in planned])
+    decks = []
+    for number, group in enumerate(groups, 1):
+        deck, log = discriminator_delay.group_names(number)
+        text = discriminator_delay.deck_text(template, root, header, netlist, ladder.settings()["hys"],
+                                             rest_v, [planned[index] for index in group])
+        (folder / deck).write_text(text)
+        decks.append((deck, log))
+    say(f"running {len(planned)} discriminator delay runs in {len(decks)} processes")
+    for (deck, _), group, (_, cpu) in zip(decks, groups, ladder.run_parallel(folder, decks)):
+        say(f"  {deck}: {len(group)} runs, {cpu:.1f} s CPU")
     return planned
 
 
@@ -122,6 +130,27 @@ def model_figures(result, step_toa, vn_fol, vn_disc):
     return figures
 
 
+def run_ladder(folder, root):
+    """Scan the threshold beside the noise runs, then run the hits and steps in groups.
+
+    Returns the scan's log.
+    """
+    say(f"scanning the threshold and running the noise analyses in {folder}")
+    decks = [ladder.write_scan(folder, root), write_noise(folder, root)]
+    (log, scan_cpu), (_, noise_cpu) = ladder.run_parallel(folder, decks)
+    say(f"  threshold scan: {scan_cpu:.1f} s CPU; noise: {noise_cpu:.1f} s CPU")
+
+    runs = ladder.planned_runs(ladder.scan_levels(log))
+    groups = ladder.share([run["cost"] for run in runs])
+    decks = ladder.write_groups(folder, root, runs, groups)
+    say(f"running {len(runs)} hits from {ladder.LADDER_FC[0]:g} to {ladder.LADDER_FC[-1]:g} fC "
+        f"and the threshold steps in {len(decks)} processes")
+    for (deck, _), group, (_, cpu) in zip(decks, groups,
+                                          ladder.run_parallel(folder, decks, ladder.HIT_TROUBLE)):
+        say(f"  {deck}: {', '.join(runs[index]['title'] for index in group)}; {cpu:.1f} s CPU")
+    return log
+
+
 def main():
     root = Path.cwd()
     figures = {}
@@ -130,8 +159,8 @@ def main():
         level = float(ladder.environment("SIGNOFF_VDD")) / 2
         sample = landau.sample()
 
-        # run the ladder on the full chain, then the two threshold steps
-        log = ladder.simulate(folder, root, ladder.LADDER_FC)
+        # run the ladder on the full chain, the two threshold steps and the noise analyses
+        log = run_ladder(folder, root)
         hits = ladder.measure_ladder(folder, ladder.LADDER_FC, level)
         ladder.write_table(folder / ladder.TABLE, hits)
         first = rawfile.plot_named(folder / ladder.raw_name(ladder.LADDER_FC[0]), "transient")
@@ -139,9 +168,6 @@ def main():
         if problems:
             raise LadderError("; ".join(problems))
         step_toa = ladder.measure_steps(folder, level)
-
-        # measure the noise at FOL and of the discriminator
-        simulate_noise(folder, root)
         vn_fol, vn_disc = noise_mv(folder / NOISE_RAW)
 
         # read the template edges at the threshold and one step either side
@@ -160,10 +186,13 @@ def main():
 
         # compose the model over the Landau sample
         say(f"model over {sample.size} charges up to {sample.max():.4g} fC")
+        started = time.process_time()
         result = timing.evaluate(edges_by_step, tables, sample, HIT_NS, vn_fol, vn_disc,
                                  extra_fc=(ladder.STEP_FC,))
         write_terms(folder / TERMS_TABLE, result["rows"])
         figures.update(model_figures(result, step_toa, vn_fol, vn_disc))
+        say(f"  model: {time.process_time() - started:.2f} s CPU; the bench's own Python: "
+            f"{time.process_time():.1f} s CPU")
     except (LadderError, ModelError, rawfile.RawFileError, MeasureError, KeyError, OSError) as error:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")

@@ -187,16 +187,25 @@ def test_delay_deck_has_one_transient_a_run():
 
 # threshold steps of the ladder
 
+LEVELS = {"threshold_v": "0.249572", "vth_below": "0.248572", "vth_above": "0.250572"}
+
+
+def step_record(lead, end_after_fall=ladder.TAIL):
+    """OUT high for 5 ns from lead, with the record running on end_after_fall after it falls."""
+    return firing_record(lead, 5e-9, lead + 5e-9 + end_after_fall + 10e-12)
+
+
 def test_step_runs_move_vth_and_use_a_fine_step():
-    commands = ladder.step_commands("above")
-    assert "alter v.xvth.vlevel dc = $vth_above" in commands
-    assert "tran 5e-12 4e-08" in commands
-    assert "write ladder_15fc_above.raw" in commands
+    below, above = (ladder.hit_commands(run) for run in ladder.planned_runs(LEVELS)[-2:])
+    assert "alter v.xvth.vlevel dc = 0.250572" in above
+    assert "alter v.xvth.vlevel dc = 0.248572" in below
+    assert "tran 5e-12 1.02e-07 0 5e-12" in above
+    assert "write ladder_15fc_above.raw" in above
 
 
 def test_measure_steps_reads_both_toas(tmp_path):
-    for side, lead in (("below", 11.7e-9), ("above", 11.8e-9)):
-        time, out = firing_record(lead, 5e-9, ladder.STEP_RECORD_END)
+    for side, lead in (("below", 3.705e-9), ("above", 3.805e-9)):
+        time, out = step_record(lead)
         write_raw(tmp_path / ladder.step_raw_name(side), time, {"v(out)": out})
     toa = ladder.measure_steps(tmp_path, 0.9)
     assert toa["below"] == pytest.approx(1.7, abs=0.01)
@@ -204,19 +213,32 @@ def test_measure_steps_reads_both_toas(tmp_path):
 
 
 def test_measure_steps_fails_on_a_missing_run(tmp_path):
-    time, out = firing_record(11.7e-9, 5e-9, ladder.STEP_RECORD_END)
+    time, out = step_record(3.705e-9)
     write_raw(tmp_path / ladder.step_raw_name("below"), time, {"v(out)": out})
     with pytest.raises(rawfile.RawFileError, match="no such raw file"):
         ladder.measure_steps(tmp_path, 0.9)
 
 
 def test_measure_steps_fails_on_a_short_run(tmp_path):
-    print("a step run that stops 10 ns early")
+    print("step runs that stop 10 ns after OUT falls")
     for side in ladder.STEP_SIDES:
-        time, out = firing_record(11.7e-9, 5e-9, ladder.STEP_RECORD_END - 10e-9)
+        time, out = step_record(3.705e-9, ladder.TAIL - 10e-9)
         write_raw(tmp_path / ladder.step_raw_name(side), time, {"v(out)": out})
     with pytest.raises(MeasureError, match="before"):
         ladder.measure_steps(tmp_path, 0.9)
+
+
+def test_delay_runs_share_out_by_length():
+    runs = discriminator_delay.runs({step: family(5.0 + step) for step in (-1.0, 0.0, 1.0)},
+                                    (np.array([5.0, 50.0]), np.array([0.8, 1.2]), np.array([4.0, 40.0])), 245.0)
+    lengths = [run["time_ns"][-1] for run in runs]
+    groups = ladder.share(lengths)
+    totals = [sum(lengths[index] for index in group) for group in groups]
+    print(f"{len(runs)} runs of {min(lengths):.1f} to {max(lengths):.1f} ns in groups of {totals} ns")
+    assert len(groups) == ladder.PROCESSES
+    assert max(totals) - min(totals) <= max(lengths)
+    assert discriminator_delay.group_names(2) == ("discriminator_delay_group2.sp",
+                                                  "discriminator_delay_group2.log")
 
 
 # agreement and the terms table
