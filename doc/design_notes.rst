@@ -383,3 +383,91 @@ Threshold scan too small behind the filter
    crossings/crossings.toml pulse --corner ff_high_passives`` on a scratch
    copy, 2026-12-23). The scan ramps 8 mV with a 1 us hold at the top, and
    the bisection before it runs to about 1 uV.
+
+Model bench run time
+--------------------
+
+The model bench used to run its 20 ladder hits one after another in one
+ngspice process, each a transient at a 10 ps step that ended 50 to 130 ns
+after the hit, and it took 12 min 19 s of wall time and 740.7 s of CPU time
+at ss_cold. Two planted faults rerun it at all four corners, so it set the
+length of CI twice. The bench now scans the threshold beside the noise
+deck, then shares the hits and the two 15 fC runs at VTH ±1 mV over three
+ngspice processes of one thread each, balanced by their expected number of
+time points, and the 120 discriminator delay runs over three processes,
+balanced by their length. At ss_cold it now takes 2 min 44 s to 3 min 9 s
+of wall time and 413 to 473 s of CPU time, depending on the machine's load
+(``doc/attempts/model_bench_time.rst``). The count of processes is fixed in
+``gougetiming/ladder.py``, and every group takes the threshold exactly as
+the scan printed it. Split two ways instead of three, the bench wrote the
+same vectors into every hit's raw file, to the last bit, and printed the
+same figures (tt, scratch run of the working copy, 2026-12-23).
+
+Each hit starts 2 ns into its record, since the record before it is the
+operating point, and stops as OUT rises and as it falls. It then runs on
+for 15 ns, which covers FOL's rebound after the fall (its peak comes 6 to
+10 ns after OUT falls, at least 4.3 mV under the threshold, in the sign-off
+run of commit 428b080). A hit that has not fired and fallen by 102 ns ends
+there and fails, and so does a record that ends before its stops allow.
+Every hit keeps the 10 ps step, because larger or adaptive steps moved the
+edges by 0.9 ps or more (``doc/attempts/model_bench_time.rst``).
+
+The bench also prints ``tot_rises_ok``, 1 when TOT rises from each ladder
+charge to the next, and ``tot_step_min_ns``, the smallest of those steps.
+TOT falls from 331 to 531 fC at tt (by 0.077 ns) and at ss_hot (by
+0.284 ns), so the figure reads 0 at both.
+
+The table gives each figure before and after at the four corners. Before
+is ``signoff sim signoff/frontend.toml pulse model --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0 -j 8`` on a clean clone of commit
+428b080, and after is ``signoff sim signoff/frontend.toml model --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1`` on commit d71cf82, both on
+2026-12-23 and on the extracted core. TOA and TOT at 15 fC are the model's.
+
+============================== ===================== ===================== ===================== =====================
+Figure                         tt                    ss_cold               ss_hot                ff_cold
+============================== ===================== ===================== ===================== =====================
+time_walk_residual_ps          6.29756 / 6.29749     8.6078 / 8.6078       8.3358 / 8.33582      4.83734 / 4.83735
+transistor_residual_ps         6.33436 / 6.33436     8.96724 / 8.96724     8.99793 / 8.99793     4.73254 / 4.73254
+agreement_pct                  0.185615 / 0.185643   0.0877669 / 0.0879064 0.0543435 / 0.0551698 0.168886 / 0.168888
+toa_6fc_ns                     2.37929 / 2.37929     2.78661 / 2.78661     2.77366 / 2.77366     2.04013 / 2.04013
+tot_6fc_ns                     3.05553 / 3.05553     3.4406 / 3.4406       3.53137 / 3.53137     2.49524 / 2.49524
+toa_15fc_ns                    1.84269 / 1.84269     2.14927 / 2.14927     2.13221 / 2.13221     1.57213 / 1.57213
+tot_15fc_ns                    4.84722 / 4.84722     5.44198 / 5.44198     5.64188 / 5.64188     4.07271 / 4.07271
+firings of every hit           1 / 1                 1 / 1                 1 / 1                 1 / 1
+tot_rises_ok                   (none) / 0            (none) / 1            (none) / 0            (none) / 1
+tot_step_min_ns                (none) / -0.0766      (none) / 0.0642       (none) / -0.284       (none) / 0.0520
+============================== ===================== ===================== ===================== =====================
+
+No figure moved by more than its tolerance. Every ladder figure is the
+same to the printed digit. The model's figures move in their fifth or sixth
+digit, because the delay runs' stimulus is timed from the hit, which now
+lies at 2 ns, and its times differ from before by under 0.4 fs. That moved
+the delay table by at most 0.05 ps in the leading delay, and by up to
+1.35 ps in the trailing delay of the cells with the largest overdrive
+(about 1 V) and the slowest fall (about 2 mV/ns), where 1 ps is 2 uV at
+the input.
+
+Stop at a set time passed over
+   A hit's tail first ended at ``stop when time = X``, set while the run
+   was paused. For the 60 pC hit at tt it never stopped, and the hit ran on
+   to its bound. The tail now ends at ``stop when time > X``.
+
+Stops that stay set
+   A stop on OUT stays set once met, so after ``resume`` the next step
+   stopped at once. Each stop is deleted once met. ``delete all`` drops the
+   ``save`` lines too, so they are given again.
+
+Non-convergence reported at the first stop
+   ngspice reports the first stop of each hit as "Too many iterations
+   without convergence", the message that the operating point's failed
+   dynamic gmin stepping left behind. A toy deck whose operating point
+   needs no gmin stepping reports "pause requested" there, and the records
+   match those of uninterrupted runs. The hit decks' trouble pattern leaves
+   that message and the interruptions out, and a record that ends before
+   its stops allow fails instead.
+
+Firing count of a record that starts high
+   A record in which OUT is high from the start and never rises, which a
+   hit that stops at OUT's edges can write, made the firing count fail
+   with an index error. It now counts one firing with no edges.
