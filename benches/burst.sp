@@ -15,6 +15,11 @@ Xvth VTH threshold level=0.3
 Xinj INJ injection
 Cload OUT 0 20f
 
+* go straight to gmin stepping for every operating point
+* The plain Newton start fails on every operating point of this front end with
+* the extracted core, and trying it first took about a third of each point's time.
+.option noopiter
+
 .control
 set mid = "$&half_swing"
 

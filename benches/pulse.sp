@@ -23,6 +23,11 @@ Itest IN 0 dc 0
 Xreference reference 0 0 sky130_fd_pr__res_high_po w=0.69 l=41.34
 Ireference 0 reference dc 1u
 
+* go straight to gmin stepping for every operating point
+* The plain Newton start fails on every operating point of this front end with
+* the extracted core, and trying it first took about a third of each point's time.
+.option noopiter
+
 .control
 set filetype=ascii
 let vbit = 2 * half_swing
@@ -97,7 +102,8 @@ alter @v.xvth.vscan[pulse] = [ 0 0 0 1u 1u 1n 10u ]
 let threshold = scan_level_v + 5m
 alter v.xvth.vlevel dc = $&threshold
 save v(out) v(xfe.fol) v(in) v(xfe.vref) i(v.xvdda.vsource) i(v.xvddd.vsource)
-tran 5p 60n
+* A 10 ps step moves TOA and TOT by under 0.2 ps against 5 ps, in half the time.
+tran 10p 60n
 write pulse.raw
 .endc
 .end

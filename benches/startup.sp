@@ -71,15 +71,15 @@ echo "dac_code = $&code"
 echo "vref_final_v = $&vref_final"
 alterparam code = $&code
 
-* ramp the supply in 10 ns, 1 us and 10 us, and watch FOL and VREF for 30 us after each
+* ramp the supply in 10 ns, 1 us and 10 us, and watch FOL and VREF for 22 us after each
 * Settling is the last time FOL lies more than 1 mV, or VREF more than one DAC
 * step, from its final value. One still outside at the end of the window reads
-* the whole 30 us.
+* the whole 22 us, which is above every settling limit (20 us at most).
 foreach ramp 10e-9 1e-6 10e-6
   alterparam tramp = $ramp
   reset
   save v(xfe.fol) v(xfe.vref)
-  let tstop = $ramp + 30e-6
+  let tstop = $ramp + 22e-6
   tran 2n $&tstop 0 20n
   let outside = abs(v(xfe.fol) - $fol_final) gt 1m
   let tlast = vecmax(time * outside)
