@@ -383,3 +383,41 @@ Threshold scan too small behind the filter
    crossings/crossings.toml pulse --corner ff_high_passives`` on a scratch
    copy, 2026-12-23). The scan ramps 8 mV with a 1 us hold at the top, and
    the bisection before it runs to about 1 uV.
+
+CI time
+-------
+
+Operating points spent a third of their time on a Newton start that fails
+   Every operating point of the front end with the extracted core starts
+   with plain Newton iterations that never converge, then falls back to
+   gmin stepping, and each point took 1.2 to 2.2 s. The pulse bench takes
+   30 of them (the Rf codes, the bisection and the two transients). With
+   ``.option noopiter`` the pulse and burst benches go straight to the
+   same gmin stepping, and four operating points at tt, ib 3 read the same
+   nodes to seven digits in 5.4 s against 8.2 s (scratch deck, 2026-12-23).
+   Source stepping (``gminsteps=0``) was five times faster still, but it
+   failed on the pulse bench's last operating point at tt, ib 3, and ngspice
+   then went on from a transient operating point without an error, which
+   moved TOT at 6 fC by 23 ps. It is not used.
+
+Pulse hits on a 5 ps step
+   The pulse bench's 60 ns hit transient held a 5 ps maximum step
+   throughout, because ngspice's truncation control never took the step
+   below it. At 10 ps TOA and TOT move by at most 0.16 ps (isolated reruns
+   of the tt and ss_cold decks, 2026-12-23), while 20 ps moved them by up to
+   0.9 ps and 50 ps by up to 4 ps. A larger step with ``trtol=1`` did no
+   better (1 to 11 ps at 50 to 200 ps), because the truncation control
+   still let the edges through on long steps.
+
+Hysteresis code 1 simulated twice
+   The row on hysteresis code 1 asked for ``hys = 1``, the default, so every
+   corner ran the pulse bench twice with the same settings. The row now
+   reads the default runs.
+
+Start-up window longer than any limit needs
+   The startup bench watched FOL and VREF for 30 us after each ramp. Every
+   settling limit is 20 us at most, and a node still outside at the end of
+   the window reads the whole window, so 22 us judges every row the same.
+   At tt and ss_cold every settling figure is unchanged to five digits,
+   and the bench takes a quarter less time (``signoff sim`` of the startup
+   bench, 2026-12-23).
