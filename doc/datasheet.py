@@ -50,6 +50,10 @@ TERMS = (("le_term_ps", "leading edge, (1+b) sigma LE"), ("te_term_ps", "trailin
          ("landau_ps", "Landau"), ("total_ps", "total"))
 OPTIONAL_TERMS = (("twr_ps", "time-walk residual"),)
 
+# residual of the walk fit that the datasheet locates in charge
+WALK_LIMIT_PS = 50.0
+WALK_POINTS = 2000
+
 FIGURE_SIZE = (6.0, 4.0)
 DPI = 100
 
@@ -696,6 +700,30 @@ def walk_fit(table, sample_fc):
     return fit, residual_ps, ladder.residual_rms(tot_sample, toa_sample, fit) * 1e3
 
 
+def residual_ranges(table, fit, limit_ps=WALK_LIMIT_PS, points=WALK_POINTS):
+    """Charge ranges in fC over which the cubic's residual exceeds limit_ps.
+
+    TOA and TOT are interpolated between the ladder's hits as the residual
+    itself is, so a range's ends lie between hits.
+    """
+    charge = table["charge_fc"]
+    grid = np.geomspace(charge[0], charge[-1], points)
+    toa = ladder.interpolate(charge, table["toa_ns"], grid)
+    tot = ladder.interpolate(charge, table["tot_ns"], grid)
+    residual_ps = (toa - fit(tot)) * 1e3
+    over = np.concatenate(([0], (np.abs(residual_ps) > limit_ps).astype(int), [0]))
+    edges = np.flatnonzero(np.diff(over))
+    return [(float(grid[start]), float(grid[stop - 1]), float(np.abs(residual_ps[start:stop]).max()))
+            for start, stop in zip(edges[::2], edges[1::2])]
+
+
+def range_text(ranges, limit_ps=WALK_LIMIT_PS):
+    if not ranges:
+        return f"stays within {limit_ps:g} ps"
+    return "exceeds {:g} ps from {}".format(limit_ps, listing(
+        f"{low:.3g} to {high:.3g} fC (largest {largest:.0f} ps)" for low, high, largest in ranges))
+
+
 def plot_walk(tables, runs, path):
     """TOA against TOT with its cubic, and the residual of each ladder hit against its charge."""
     sample_fc = landau.sample()
@@ -713,6 +741,7 @@ def plot_walk(tables, runs, path):
         tot = np.linspace(table["tot_ns"].min(), table["tot_ns"].max(), 200)
         axes[0].plot(tot, fit(tot), color=line.get_color(), linewidth=0.8)
         axes[1].semilogx(table["charge_fc"], residual_ps, ".-", color=line.get_color())
+        notes.append(f"at {corner} the residual {range_text(residual_ranges(table, fit))}")
     axes[0].set_ylabel("TOA (ns)")
     axes[0].set_xlabel("TOT (ns)")
     axes[1].set_ylabel("residual (ps)")

@@ -295,6 +295,34 @@ def test_walk_residual_of_a_late_hit_is_positive():
     assert 0 < rms < 20
 
 
+def test_residual_ranges_find_a_late_hit():
+    table = datasheet.read_ladder(CASES / "datasheet_ladder.csv")
+    sample = np.geomspace(6, 50000, 400)
+    fit, _, _ = datasheet.walk_fit(table, sample)
+    assert datasheet.residual_ranges(table, fit) == []
+    assert datasheet.range_text([]) == "stays within 50 ps"
+
+    # a hit 80 ps late gives one range around its charge, and 80 ps early the same
+    for shift in (0.080, -0.080):
+        late = {name: values.copy() for name, values in table.items()}
+        late["toa_ns"][6] += shift
+        ranges = datasheet.residual_ranges(late, fit)
+        assert len(ranges) == 1
+        low, high, largest = ranges[0]
+        assert table["charge_fc"][5] < low <= table["charge_fc"][6] <= high < table["charge_fc"][7]
+        assert 75 < largest < 85
+
+
+def test_residual_ranges_in_two_places():
+    table = datasheet.read_ladder(CASES / "datasheet_ladder.csv")
+    fit, _, _ = datasheet.walk_fit(table, np.geomspace(6, 50000, 400))
+    table["toa_ns"][3] += 0.120
+    table["toa_ns"][12] -= 0.060
+    ranges = datasheet.residual_ranges(table, fit)
+    assert [round(largest, -1) for _, _, largest in ranges] == [120, 60]
+    assert "exceeds 50 ps from" in datasheet.range_text(ranges) and " and " in datasheet.range_text(ranges)
+
+
 # plots
 
 def test_ladder_plot_is_a_small_png(tmp_path):
