@@ -384,6 +384,75 @@ Threshold scan too small behind the filter
    copy, 2026-12-23). The scan ramps 8 mV with a 1 us hold at the top, and
    the bisection before it runs to about 1 uV.
 
+CI time
+-------
+
+Operating points spent a third of their time on a Newton start that fails
+   Every operating point of the front end with the extracted core starts
+   with plain Newton iterations that never converge, then falls back to
+   gmin stepping, and each point took 1.2 to 2.2 s. The pulse bench takes
+   30 of them (the Rf codes, the bisection and the two transients). With
+   ``.option noopiter`` the pulse and burst benches go straight to the
+   same gmin stepping, and four operating points at tt, ib 3 read the same
+   nodes to seven digits in 5.4 s against 8.2 s (scratch deck, 2026-12-23).
+   Source stepping (``gminsteps=0``) was five times faster still, but it
+   failed on the pulse bench's last operating point at tt, ib 3, and ngspice
+   then went on from a transient operating point without an error, which
+   moved TOT at 6 fC by 23 ps. It is not used.
+
+Pulse hits on a 5 ps step
+   The pulse bench's 60 ns hit transient held a 5 ps maximum step
+   throughout, because ngspice's truncation control never took the step
+   below it. At 10 ps TOA and TOT move by at most 0.16 ps (isolated reruns
+   of the tt and ss_cold decks, 2026-12-23), while 20 ps moved them by up to
+   0.9 ps and 50 ps by up to 4 ps. A larger step with ``trtol=1`` did no
+   better (1 to 11 ps at 50 to 200 ps), because the truncation control
+   still let the edges through on long steps.
+
+Hysteresis code 1 simulated twice
+   The row on hysteresis code 1 asked for ``hys = 1``, the default, so every
+   corner ran the pulse bench twice with the same settings. The row now
+   reads the default runs.
+
+Start-up window longer than any limit needs
+   The startup bench watched FOL and VREF for 30 us after each ramp. Every
+   settling limit is 20 us at most, and a node still outside at the end of
+   the window reads the whole window, so 22 us judges every row the same.
+   At tt and ss_cold every settling figure is unchanged to five digits,
+   and the bench takes a quarter less time (``signoff sim`` of the startup
+   bench, 2026-12-23).
+
+Pulse bench before and after
+   The table gives the pulse bench's figures at the default settings before
+   and after these changes. Before is the run named in the model bench's
+   table below on commit 428b080, and after is ``signoff sim
+   signoff/frontend.toml pulse --corner tt,ss_cold --samples 0 -j 2`` and
+   the same at ss_hot and ff_cold, on the changed decks, 2026-12-23, with
+   the extracted core. One run at tt took 89.4 s of CPU time before and
+   52.7 s after (``/usr/bin/time`` on the two decks, one after the other).
+
+   ===================== ===================== ===================== ===================== =====================
+   Figure                tt                    ss_cold               ss_hot                ff_cold
+   ===================== ===================== ===================== ===================== =====================
+   toa_6fc_ns            2.37929 / 2.37929     2.78639 / 2.78679     2.77397 / 2.77366     2.04012 / 2.04027
+   tot_6fc_ns            3.05564 / 3.05553     3.44137 / 3.44001     3.53036 / 3.53137     2.49537 / 2.49481
+   toa_15fc_ns           1.84393 / 1.84399     2.15092 / 2.15104     2.13475 / 2.13472     1.5725 / 1.57264
+   tot_15fc_ns           4.844 / 4.84388       5.43943 / 5.43853     5.63802 / 5.6385      4.05502 / 4.05454
+   gain_mv_per_fc        1.67025 / 1.67024     1.6519 / 1.65189      1.64742 / 1.6474      1.59757 / 1.59756
+   ===================== ===================== ===================== ===================== =====================
+
+   The gain moves by at most 0.01%. TOT at 6 fC moves by 1.36 ps at
+   ss_cold and 1.01 ps at ss_hot, more than the 1 ps held for these
+   figures, and the other edges by at most 0.6 ps. The step is not the
+   cause: the ss_cold deck rerun with its old 5 ps step gave 3.44017 ns.
+   The operating points now take another path to the same solution, and
+   ngspice stops iterating within its relative tolerance of 1e-3, so the
+   threshold and the state from which the hits start differ in the
+   microvolts (the scan's lower switching level by 2.8 uV at ss_cold). At
+   6 fC FOL's trailing edge is slow, so TOT there is the figure that shows
+   it. Neither path is the more accurate one. The accuracy of these
+   figures is that of the operating point, about a picosecond at 6 fC.
+
 Model bench run time
 --------------------
 
