@@ -450,7 +450,7 @@ Pulse bench before and after
    threshold and the state from which the hits start differ in the
    microvolts (the scan's lower switching level by 2.8 uV at ss_cold). At
    6 fC FOL's trailing edge is slow, so TOT there is the figure that shows
-   it. Neither path is the more accurate one. The accuracy of these
+   it. No run here shows either solution to be the closer one. The accuracy of these
    figures is that of the operating point, about a picosecond at 6 fC.
 
 Model bench run time
