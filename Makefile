@@ -44,23 +44,31 @@ signoff: $(VENV)/done $(GDS)
 # listed benches at every crossing, outside CI; misses are recorded, not fatal
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT ?= build/crossings
-CROSSINGS_JOBS ?= 2
+CROSSINGS_JOBS ?= 8
 
-.PHONY: crossings
+.PHONY: crossings crossing-runs
 crossings: $(VENV)/done $(GDS)
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	date -u '+%Y-%m-%d %H:%M:%S' > $(CROSSINGS_OUT)/started
 	signoff --version > $(CROSSINGS_OUT)/version
 	$(PYTHON) crossings/generate.py benches $(CROSSINGS_CONFIG) > $(CROSSINGS_OUT)/benches
-	@for corner in $$($(PYTHON) crossings/generate.py corners $(CROSSINGS_CONFIG)); do \
-	  echo "== signoff sim $$(cat $(CROSSINGS_OUT)/benches) at $$corner"; \
-	  signoff sim $(CROSSINGS_CONFIG) $$(cat $(CROSSINGS_OUT)/benches) --corner $$corner --samples 0 \
-	    -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)/$$corner > $(CROSSINGS_OUT)/$$corner.log 2>&1; \
-	  echo $$? > $(CROSSINGS_OUT)/$$corner.status; \
-	  grep '^row .*, [a-z]' $(CROSSINGS_OUT)/$$corner.log | grep -v ', met' || true; \
-	done
+	$(PYTHON) crossings/generate.py corners $(CROSSINGS_CONFIG) > $(CROSSINGS_OUT)/corners
+	$(MAKE) --no-print-directory -j $(CROSSINGS_JOBS) crossing-runs CROSSINGS_NAMES="$$(cat $(CROSSINGS_OUT)/corners)"
 	$(PYTHON) crossings/generate.py write $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) doc/crossings.rst
+
+# one signoff sim a crossing, CROSSINGS_JOBS of them at once, one thread each
+crossing-runs: $(patsubst %,$(CROSSINGS_OUT)/%.status,$(CROSSINGS_NAMES))
+
+# The recipe always succeeds, so that one failed crossing stops no other; its
+# exit code goes to the status file, which generate.py reads.
+$(CROSSINGS_OUT)/%.status:
+	@echo "== signoff sim $$(cat $(CROSSINGS_OUT)/benches) at $*"
+	@signoff sim $(CROSSINGS_CONFIG) $$(cat $(CROSSINGS_OUT)/benches) --corner $* --samples 0 \
+	  -j 1 --out $(CROSSINGS_OUT)/$* > $(CROSSINGS_OUT)/$*.log 2>&1; \
+	echo $$? > $@; \
+	echo "== $* ended with exit code $$(cat $@)"; \
+	grep '^row .*, [a-z]' $(CROSSINGS_OUT)/$*.log | grep -v ', met' || true
 
 # datasheet tables and plots, and the README's results, from the last sign-off run
 DATASHEET_RUN ?= build/signoff/frontend

@@ -21,12 +21,17 @@ XP2 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 XP9 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ VBP unit
 
 * start-up
-* XS3 and XS4 are always on and hold START high while the loop is dead, so XS1 pulls VBP down.
+* XS3, XS4, XS6 and XS7 are always on and hold START high while the loop is dead, so XS1 pulls VBP down.
 * Once VBNC rises, XS2 pulls START to VSS and cuts XS1 off. XS2 watches VBNC, not NG, because with the
 * cascodes off NG can float high on XP1's leakage while no current flows.
-XS4 NU VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 1.2 uA at ff_cold
-XS3 START VSS NU VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
-XS2 START VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VBNC is above 1 V once running, so a regular device holds START low
+* A strong XS2 let go of START with VBNC at half its final value, and the multiplier then pulled the
+* 10 pF VBP line the rest of the way on its own, which took 2.0 to 2.2 us at ff and 1.62 V. XS2 is weak,
+* so START holds until VBNC is within about 0.2 V of its lowest final value (0.96 V, ff with high passives).
+XS4 NU VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, four in series, 0.19 to 0.25 uA at 1.62 V
+XS6 NV VSS NU VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the pull-up's current flows through XS2 once running and rises with VDDA, so it is kept small
+XS7 NS VSS NV VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 8 each, because a longer pfet fails the model's check at ss
+XS3 START VSS NS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ last of the four
+XS2 START VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips at VBNC 0.65 to 0.76 V (0.77 to 0.88 V at 1.98 V), START under 50 mV once running
 XS1 VBP START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls VBP down while START is high
 
 * VBN diode
@@ -45,11 +50,17 @@ XP5 VBNC VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 XN5 VBNC VBNC NX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at 5 uA/um
 XN6 NX VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2.1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.3 V at tt, 0.24 V at ss_cold
 
-* VBPC stack at 5 uA
+* VBPC stack at 2.5 uA
 * XP8 sits in triode and sets the VSD that every VBP unit keeps under its cascode.
-XN7 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a VBN unit, 5 uA, L 1 for less DIBL than an L 0.25 copy of XM1
-XP7 VBPC VBPC NY VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica, 10 um per 10 uA
-XP8 NY VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.32 V at tt, 0.22 V at ss_cold
+* VBPC is 0.13 to 0.17 V at 1.62 V with low passives, so XN7 is in triode there and its current rose 23 %
+* up to 1.98 V. Each device is now two of the former size in series, which halves the current and that
+* rise and keeps VBPC within 20 mV of its former value.
+XN7 VBPC VBN NZ VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a VBN unit, L 1 for less DIBL than an L 0.25 copy of XM1
+XN7B NZ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with XN7, 2.5 uA
+XP7 NQ VBPC NY VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode replica, 10 um per 10 uA, two in series
+XP7B VBPC VBPC NQ VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ in series with XP7
+XP8 NW VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.32 V at tt, 0.22 V at ss_cold, two in series
+XP8B NY VBPC NW VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ in series with XP8
 
 * clamp gate, Mn1's rest voltage plus 0.1 V
 * The step is a multiplier current through the multiplier's own kind of resistor, so it holds over corners.

@@ -73,6 +73,31 @@ Cascoded multiplier held dead
    startup bench on a scratch copy, 2026-12-23). XS2 now watches VBNC, which
    rises only once VBP is pulled down, and start-up takes 0.8 to 1.7 us.
 
+Start-up let go early at ff and 1.62 V
+   After a 10 ns ramp FOL settled in 2.00 us at ff, 1.62 V, 60 C and in
+   2.13 us at ff with high passives, against 2 us. XS2 pulled START low
+   once VBNC reached about half its final value, and the multiplier, still
+   at a fraction of its current and with its cascodes starved by the low
+   VBNC, then pulled the 10 pF VBP line down on its own for another 0.5 to
+   0.8 us. XS2 is now a weak device (W 0.42 um, L 4 um), so START holds
+   until VBNC is 0.65 to 0.76 V, and the always-on pull-up is four devices
+   in series so that its current stays small. doc/attempts/bias_crossings.rst
+   gives the figures.
+
+Bias cell over its current row at ff, 1.62 V, 60 C
+   The cell's current goes as 1/(µR²) and is highest with ff transistors,
+   low resistors and heat, where it read 100.8 uA against 100 uA. The VBPC
+   stack now runs at 2.5 uA, each of its devices two of the former size in
+   series, and the start-up pull-up draws 0.2 uA instead of 0.5 uA.
+
+Bias current following the supply with low passives
+   At ss with low passives the cell's current rose 5.03% from 1.62 to
+   1.98 V. VBPC sits at 0.13 V there, so XN7 was in triode and its current
+   rose 23% with the supply, and the always-on start-up pull-up, whose
+   current flows through XS2, doubled. Halving both cut the rise to about
+   4.1%. The rest follows the multiplier, whose XMC2 is close to triode
+   there because VBP is only 0.35 V (a longer XMC1 and XMC2 made it worse).
+
 TIA
 ---
 

@@ -141,7 +141,7 @@ commands do all the set-up:
 | `make check` | draws the core, runs the pytest cases of the measurement code, `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`; this is what CI runs |
 | `make datasheet` | writes the tables and plots of `doc/datasheet.md` and the results section of this file from the last sign-off run |
 | `make layout` | draws the core into `build/gds/core.gds` and renders `doc/core_layout.png` |
-| `make crossings` | runs the pulse, dc, loop and startup benches at the eight crossings and writes `doc/crossings.rst`; outside CI, about seven minutes with `CROSSINGS_JOBS=8` on eight cores |
+| `make crossings` | runs the pulse, dc, loop, startup and dac benches at the eight crossings, one `signoff sim` a crossing with `CROSSINGS_JOBS` of them at once (8 unless you set it), and writes `doc/crossings.rst` once all have ended; outside CI |
 
 `.ci/run` installs what is missing (make, ngspice, python3-venv), builds the
 Python environment under `build/venv` and calls `make check` with an empty
