@@ -354,3 +354,95 @@ at the top of this page unless an entry names another run.
      - No circuit change. The datasheet states the shift at each corner.
      - burst bench figures ``toa_shift_5pc_ps`` and ``toa_shift_60pc_ps``
        in ``doc/datasheet.md``
+
+Review of the signed-off front end
+----------------------------------
+
+The front end with the model, the DAC and the datasheet (commit 428b080)
+was reviewed by a clean-clone CI run, by its ladder, pulse and DAC
+waveforms and plots, by the pulse, dc, loop, startup and dac benches at
+the eight crossings on a copy, and by one more reading of the plan. E1 to
+E3 held for the design as it landed, and E4 to E8 for the first version of
+the plan's steps on CI time and on the next drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - E1
+     - CI took 49 min 42 s on 8 cores against the 30 minutes that CI aims
+       at. The model bench ran its 20 ladder hits one after another
+       (12.6 min a corner), and two planted faults reran it at every
+       corner.
+     - a requirement not met
+     - The model bench shares its hits and its delay runs over three
+       ngspice processes and ends each hit 15 ns after OUT falls (2 min 44 s
+       to 3 min 9 s at ss_cold, against 12 min 19 s). The pulse and burst
+       benches skip the Newton start that never converges, the pulse hits
+       run on a 10 ps step, the start-up window is 22 us, and hysteresis
+       code 1 is read from the default runs. Nothing was dropped. The
+       figures before and after are in ``doc/design_notes.rst``.
+     - ``time .ci/run`` on a clean clone, stated in the README
+   * - E2
+     - Four own rows missed at the crossings: the bias cell current
+       (100.8 uA at ff, 1.62 V, 60 C), start-up after a 10 ns ramp (2.00
+       and 2.13 us at ff, 1.62 V, hot and with high passives) and the bias
+       current against the supply (5.03% at ss with low passives).
+     - rows that miss their case
+     - The bias was mended at each cause (``doc/attempts/bias_crossings.rst``,
+       ``doc/design_notes.rst``): a weaker start-up release, so the
+       start-up holds until VBNC is near its final value, and a VBPC stack
+       of two devices in series at half the current. ``make crossings``
+       runs its crossings side by side.
+     - ``make crossings`` and ``doc/crossings.rst``
+   * - E3
+     - TOT fell from 331 to 531 fC at tt, so one TOT belonged to charges
+       whose TOA differ by up to 72 ps, and the cubic's residual reached
+       about 200 ps between 0.5 and 2 pC.
+     - degrades the time-walk correction for hits in that range
+     - Open. A sink on Mn1's drain driven by FOL made TOT rise at the four
+       corners on a scratch copy, but it was not checked on every row in
+       time for this design (``doc/attempts/tot_rise.rst``). The datasheet
+       states, at each corner, the charges over which the residual exceeds
+       50 ps.
+     - row ``ladder_tot_rises`` (open in ``signoff/pending``); walk plot
+       and its notes in ``doc/datasheet.md``
+   * - E4
+     - Moving ``model_agreement`` to a bench of its own would leave the
+       locked row's figure unprinted.
+     - blocks a locked row
+     - The row stays in the model bench, which was made faster instead.
+     - model bench at every corner
+   * - E5
+     - A bench of only the hits that bracket 15 fC would compute a reduced
+       model.
+     - a row that checks something else
+     - Not split (E4).
+     - model bench at every corner
+   * - E6
+     - Once the bias is drawn, faults that patch only ``circuits/bias.spice``
+       leave the extracted netlist unpatched.
+     - a fault that stops being caught
+     - Not met yet: the bias is not drawn. A fault in a drawn block must
+       patch its layout script too and rebuild the GDS.
+     - the faults of ``signoff/frontend.toml`` once a patched block is drawn
+   * - E7
+     - The dc and startup benches read the discriminator's and the bias's
+       devices by name, which extraction renumbers.
+     - blocks the startup row and eleven dc rows once those blocks are drawn
+     - Not met yet: those blocks are not drawn. Such a bench will take a
+       schematic copy under a name that is no listed cell, as the noise
+       bench does.
+     - the dc and startup benches once those blocks are extracted
+   * - E8
+     - The first CI plan still came to 32 to 35 minutes, and 37 to 40 once
+       three more blocks are extracted.
+     - a requirement not met
+     - The model bench's faults now fill the idle cores, and the run was
+       timed after the changes.
+     - ``time .ci/run`` on a clean clone, stated in the README
