@@ -94,15 +94,12 @@ threshold, as the specification defines them. The signoff report of a run
 every corner.
 
 `make crossings` runs the pulse, dc, loop, startup and dac benches at
-eight crossings outside CI and writes `doc/crossings.rst`, misses included.
-That page was last written for the circuit before the bias cascodes, the
-155 fF Cf and the DAC, and has not been written again for this one: a run started on
-2026-12-23 was still on its first crossing after 10 minutes on three cores
-and was stopped, to leave the cores to the sign-off run.
-For this circuit the dac bench was run at all eight crossings and met every
-row there, and the pulse bench at ff with high passives gave 1.512 mV/fC
-(`signoff sim`, 2026-12-23, on a copy of this circuit). `signoff/pending`
-lists the crossings as not run again.
+eight crossings outside CI, one `signoff sim` a crossing side by side, and
+writes `doc/crossings.rst`, misses included. That page is still the one of
+commit 428b080, because `make crossings` was not run again for this
+circuit. For its bias the dc and startup benches were run at all eight
+crossings and met every row (`signoff sim` of a copy, 2026-12-23), and
+`signoff/pending` lists the rest of the crossings as not run.
 
 ## Sign-off and status
 
@@ -110,8 +107,11 @@ The project needs the `signoff` command, which runs every bench at every
 corner and holds each figure to its limit. Only a run that ends in
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
 is on the list of open items, `signoff/pending`, which `make check` prints.
-That list holds one item of the project's own: a planted fault that was
-meant to move the time-walk residual and does not, kept as a listed miss.
+That list holds three items of the project's own: the row
+`ladder_tot_rises`, because TOT still falls between the 331 and 531 fC
+ladder hits at tt and ss_hot (`doc/attempts/tot_rise.rst`), a planted fault
+that was meant to move the time-walk residual and does not, kept as a
+listed miss, and the crossings of this circuit, which were not run again.
 
 Four planted faults must be caught in every run. Each is a patch that the
 run applies to a copy of the project, and each patch says in its first
