@@ -145,9 +145,14 @@ commands do all the set-up:
 
 `.ci/run` installs what is missing (make, ngspice, python3-venv), builds the
 Python environment under `build/venv` and calls `make check` with an empty
-HOME. A whole run took 66 minutes on eight cores on 2026-12-23, most of it in
-the model and dac benches and in the planted faults, which run the model
-bench again at every corner.
+HOME. CI is not yet within the 30 minutes that it aims at. A whole run took
+49 min 42 s on eight cores on a clean clone of commit 428b080
+(2026-12-23). The model, pulse, burst and startup benches have been made
+shorter since (`doc/design_notes.rst`), but the timed run of commit
+7324f98 on a clean clone (2026-12-23, eight cores, with other simulations
+sharing the machine) was still in its specification rows after 41 minutes
+and had not ended when this was written, so no whole-run time after the
+changes is stated here.
 
 ## Ports
 
