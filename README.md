@@ -107,11 +107,12 @@ The project needs the `signoff` command, which runs every bench at every
 corner and holds each figure to its limit. Only a run that ends in
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails
 is on the list of open items, `signoff/pending`, which `make check` prints.
-That list holds three items of the project's own: the row
+That list holds four items of the project's own: the row
 `ladder_tot_rises`, because TOT still falls between the 331 and 531 fC
 ladder hits at tt and ss_hot (`doc/attempts/tot_rise.rst`), a planted fault
 that was meant to move the time-walk residual and does not, kept as a
-listed miss, and the crossings of this circuit, which were not run again.
+listed miss, the crossings of this circuit, which were not run again, and
+CI's time, which is not yet within its 30 minutes.
 
 Four planted faults must be caught in every run. Each is a patch that the
 run applies to a copy of the project, and each patch says in its first
