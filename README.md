@@ -151,8 +151,9 @@ HOME. CI is not yet within the 30 minutes that it aims at. A whole run took
 (2026-12-23). The model, pulse, burst and startup benches have been made
 shorter since (`doc/design_notes.rst`), but the timed run of commit
 7324f98 on a clean clone (2026-12-23, eight cores, with other simulations
-sharing the machine) was still in its specification rows after 41 minutes
-and had not ended when this was written, so no whole-run time after the
+sharing the machine) took 44 min 32 s for its specification rows alone (67 of 68
+met, the open one being `ladder_tot_rises`), and its planted faults were
+still running when this was written, so no whole-run time after the
 changes is stated here.
 
 ## Ports
