@@ -35,7 +35,7 @@ the run below, `doc/porting.rst`), while the phase margin at 4.4 kohm
 stays between 71.6 and 74.9 degrees (loop bench of the same run, on the
 extracted core). Two cascodes hold the drains of the multiplier's pair at
 the same voltage, so its current does not follow the supply: the bias
-cell's current moves 3.5 to 4.1% from 1.62 to 1.98 V.
+cell's current moves 2.8 to 3.3% from 1.62 to 1.98 V.
 
 ## Large hits
 
@@ -52,25 +52,25 @@ the corner (model bench of the run below).
 ## Results
 
 <!-- results: written by doc/datasheet.py -->
-The table below is written by `doc/datasheet.py` from `build/signoff/frontend`, which signoff run (1.6c) wrote on 2026-12-23 09:59 UTC. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C), and the run covers tt, ss_cold, ss_hot and ff_cold. The settings are the defaults unless a row names others. `doc/datasheet.md` gives every figure at every corner, the rows of the project's own and the plots.
+The table below is written by `doc/datasheet.py` from `build/signoff/frontend`, which signoff run (1.6c) wrote on 2026-12-23 18:50 UTC. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C), and the run covers tt, ss_cold, ss_hot and ff_cold. The settings are the defaults unless a row names others. `doc/datasheet.md` gives every figure at every corner, the rows of the project's own and the plots.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
-| `charge_gain` | at least 1.5 mV/fC | 1.67 | 1.598 (ff_cold) | extracted core, schematic discriminator | met |
-| `output_noise` | at most 1 mV | 0.4955 | 0.5026 (ss_hot) | extracted core, schematic discriminator | met |
-| `le_jitter_15fc` (estimate) | at most 50 ps | 28.07 | 31.27 (ss_hot) | extracted core, schematic discriminator | met |
+| `charge_gain` | at least 1.5 mV/fC | 1.67 | 1.597 (ff_cold) | extracted core, schematic discriminator | met |
+| `output_noise` | at most 1 mV | 0.4954 | 0.5025 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_15fc` (estimate) | at most 50 ps | 28.06 | 31.27 (ss_hot) | extracted core, schematic discriminator | met |
 | `tia_phase_margin` | at least 55 deg | 73.15 | 71.59 (ss_cold) | extracted core | met |
 | `function` | at least 1 | 1 | 1 (tt) | extracted core, schematic discriminator | met |
-| `time_walk_residual` | at most 10 ps | 6.298 | 8.608 (ss_cold) | model | met |
-| `power` | at most 3.5 mW | 2.139 | 2.139 (tt) | extracted core, schematic discriminator | met |
-| `model_agreement` | at most 15 % | 0.1856 | 0.1856 (tt) | model | met |
+| `time_walk_residual` | at most 10 ps | 6.257 | 8.595 (ss_cold) | model | met |
+| `power` | at most 3.5 mW | 2.134 | 2.134 (tt) | extracted core, schematic discriminator | met |
+| `model_agreement` | at most 15 % | 0.1852 | 0.1852 (tt) | model | met |
 | `threshold_noise` | at most 0.1 mV | 0.02653 | 0.02653 (tt) | schematic | met |
 | `function_typical` | at least 1 | 1 | 1 (tt) | extracted core, schematic discriminator | met |
 | `function_mismatch` | at least 1 | 1 | 1 (tt sample 1) | extracted core, schematic discriminator | met |
 | `tia_stability` | at least 45 deg | 73.15 | 71.59 (ss_cold) | extracted core | met |
-| `startup` | at most 10 us | 0.03 | 0.05 (ss_hot) | extracted core, schematic discriminator | met |
-| `le_jitter_6fc` (estimate) (stretch) | at most 100 ps | 56.83 | 64.23 (ss_hot) | extracted core, schematic discriminator | met |
-| `le_jitter_15fc_high_power` (estimate) (stretch) | at most 30 ps | 26.87 | 29.28 (ss_hot ib=3) | extracted core, schematic discriminator | met |
+| `startup` | at most 10 us | 0.04191 | 0.05 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_6fc` (estimate) (stretch) | at most 100 ps | 56.83 | 64.22 (ss_hot) | extracted core, schematic discriminator | met |
+| `le_jitter_15fc_high_power` (estimate) (stretch) | at most 30 ps | 26.86 | 29.28 (ss_hot ib=3) | extracted core, schematic discriminator | met |
 <!-- end of results -->
 
 The drawn core is signed off on its own by `signoff run signoff/core.toml`
@@ -148,13 +148,15 @@ commands do all the set-up:
 Python environment under `build/venv` and calls `make check` with an empty
 HOME. CI is not yet within the 30 minutes that it aims at. A whole run took
 49 min 42 s on eight cores on a clean clone of commit 428b080
-(2026-12-23). The model, pulse, burst and startup benches have been made
-shorter since (`doc/design_notes.rst`), but the timed run of commit
-7324f98 on a clean clone (2026-12-23, eight cores, with other simulations
-sharing the machine) took 44 min 32 s for its specification rows alone (67 of 68
-met, the open one being `ladder_tot_rises`), and its planted faults were
-still running when this was written, so no whole-run time after the
-changes is stated here.
+(2026-12-23). After the model, pulse, burst and startup benches were made
+shorter (`doc/design_notes.rst`), `time .ci/run` on a clean clone of commit
+7324f98 with `../shared` beside it took 69 min 22 s on eight cores
+(2026-12-23): 44 min 32 s for the specification rows and 24 min 10 s for
+the three circuit faults. Other simulations shared the machine during that
+run, so the figure is an upper bound, not the time of CI alone. That run is
+the one the results above come from. It ended in SIGNOFF PASS for the core
+and SIGNOFF OPEN for the front end, with `ladder_tot_rises` the only item
+open and every fault caught.
 
 ## Ports
 

@@ -150,7 +150,7 @@ The run that made the tables:
 <!-- run: written by doc/datasheet.py -->
 | Folder | Command | Written | Version | Verdict | Corners | Extracted cells | Schematic cells |
 |---|---|---|---|---|---|---|---|
-| `build/signoff/frontend` | signoff run | 2026-12-23 09:59 UTC | 1.6c (report.json) | PASS | tt, ss_cold, ss_hot, ff_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
+| `build/signoff/frontend` | signoff run | 2026-12-23 18:50 UTC | 1.6c (report.json) | OPEN | tt, ss_cold, ss_hot, ff_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
 <!-- end of run -->
 
 ### Specification rows
@@ -160,21 +160,21 @@ Stretch rows are printed and gate nothing.
 <!-- specification rows: written by doc/datasheet.py -->
 | Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `charge_gain` | at least 1.5 mV/fC | default | 1.67 | 1.652 | 1.647 | 1.598 | extracted core, schematic discriminator | met |
-| `output_noise` | at most 1 mV | default | 0.4955 | 0.4255 | 0.5026 | 0.4374 | extracted core, schematic discriminator | met |
-| `le_jitter_15fc` (estimate) | at most 50 ps | default | 28.07 | 25.68 | 31.27 | 23.26 | extracted core, schematic discriminator | met |
+| `charge_gain` | at least 1.5 mV/fC | default | 1.67 | 1.652 | 1.647 | 1.597 | extracted core, schematic discriminator | met |
+| `output_noise` | at most 1 mV | default | 0.4954 | 0.4254 | 0.5025 | 0.4373 | extracted core, schematic discriminator | met |
+| `le_jitter_15fc` (estimate) | at most 50 ps | default | 28.06 | 25.68 | 31.27 | 23.26 | extracted core, schematic discriminator | met |
 | `tia_phase_margin` | at least 55 deg | default | 73.15 | 71.59 | 72.57 | 74.87 | extracted core | met |
 | `function` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `time_walk_residual` | at most 10 ps | default | 6.298 | 8.608 | 8.336 | 4.837 | model | met |
-| `power` | at most 3.5 mW | default | 2.139 |  |  |  | extracted core, schematic discriminator | met |
-| `model_agreement` | at most 15 % | default | 0.1856 | 0.08777 | 0.05434 | 0.1689 | model | met |
+| `time_walk_residual` | at most 10 ps | default | 6.257 | 8.595 | 8.267 | 4.851 | model | met |
+| `power` | at most 3.5 mW | default | 2.134 |  |  |  | extracted core, schematic discriminator | met |
+| `model_agreement` | at most 15 % | default | 0.1852 | 0.08851 | 0.05231 | 0.1709 | model | met |
 | `threshold_noise` | at most 0.1 mV | default | 0.02653 | 0.02252 | 0.02631 | 0.02536 | schematic | met |
 | `function_typical` | at least 1 | default | 1 |  |  |  | extracted core, schematic discriminator | met |
 | `function_mismatch` | at least 1 | worst of 20 samples | 1 |  |  |  | extracted core, schematic discriminator | met |
 | `tia_stability` | at least 45 deg | default | 73.15 | 71.59 | 72.57 | 74.87 | extracted core | met |
-| `startup` | at most 10 us | default | 0.03 | 0.03 | 0.05 | 0.03 | extracted core, schematic discriminator | met |
-| `le_jitter_6fc` (estimate) | at most 100 ps | default | 56.83 | 52.7 | 64.23 | 48.23 | extracted core, schematic discriminator | met (stretch) |
-| `le_jitter_15fc_high_power` (estimate) | at most 30 ps | ib 3 | 26.87 | 24.12 | 29.28 | 22.8 | extracted core, schematic discriminator | met (stretch) |
+| `startup` | at most 10 us | default | 0.04191 | 0.03 | 0.05 | 0.03 | extracted core, schematic discriminator | met |
+| `le_jitter_6fc` (estimate) | at most 100 ps | default | 56.83 | 52.7 | 64.22 | 48.22 | extracted core, schematic discriminator | met (stretch) |
+| `le_jitter_15fc_high_power` (estimate) | at most 30 ps | ib 3 | 26.86 | 24.12 | 29.28 | 22.79 | extracted core, schematic discriminator | met (stretch) |
 <!-- end of specification rows -->
 
 ### Design rows
@@ -185,47 +185,48 @@ margins, currents and corner cases that the specification's rows rely on.
 <!-- design rows: written by doc/datasheet.py -->
 | Row | Limit | Settings | tt | ss_cold | ss_hot | ff_cold | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `rf_code0` | at least -10 %, at most 10 % | default | -1.597 | -1.388 | -1.494 | -1.819 | extracted core, schematic discriminator | met |
-| `rf_code1` | at least -10 %, at most 10 % | default | -1.498 | -1.2 | -1.168 | -1.894 | extracted core, schematic discriminator | met |
-| `rf_code2` | at least -10 %, at most 10 % | default | -0.9573 | -0.5406 | -0.4766 | -1.424 | extracted core, schematic discriminator | met |
-| `rf_code3` | at least -10 %, at most 10 % | default | -1.949 | -1.538 | -1.411 | -2.493 | extracted core, schematic discriminator | met |
+| `rf_code0` | at least -10 %, at most 10 % | default | -1.595 | -1.388 | -1.495 | -1.818 | extracted core, schematic discriminator | met |
+| `rf_code1` | at least -10 %, at most 10 % | default | -1.499 | -1.2 | -1.164 | -1.893 | extracted core, schematic discriminator | met |
+| `rf_code2` | at least -10 %, at most 10 % | default | -0.9576 | -0.5477 | -0.4776 | -1.422 | extracted core, schematic discriminator | met |
+| `rf_code3` | at least -10 %, at most 10 % | default | -1.949 | -1.537 | -1.412 | -2.49 | extracted core, schematic discriminator | met |
 | `switch_rf0_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5633 | 0.2871 | 0.3751 | 0.7237 | schematic | met |
 | `switch_rf1_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5633 | 0.2872 | 0.3752 | 0.7236 | schematic | met |
-| `switch_cf2_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5829 | 0.3084 | 0.3964 | 0.7415 | schematic | met |
-| `supply_current_pulse` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
-| `mn1_current` | at least 0.2 mA, at most 1 mA | default | 0.5131 | 0.3868 | 0.4849 | 0.5273 | schematic | met |
-| `bias_current_dc` | at least 30 uA, at most 100 uA | default | 83.22 | 64.43 | 78.6 | 84.5 | schematic | met |
-| `bias_supply_sensitivity` | at least -5 %, at most 5 % | default | 3.708 | 3.824 | 3.524 | 4.1 | schematic | met |
-| `supply_current_dc` | at least 0.5 mA, at most 2.5 mA | default | 1.168 | 0.8719 | 1.093 | 1.195 | schematic | met |
-| `supply_current_noise` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.8841 | 1.107 | 1.254 | extracted core, schematic discriminator | met |
-| `supply_current_jitter` | at least 0.5 mA, at most 2.5 mA | default | 1.189 | 0.8843 | 1.108 | 1.225 | extracted core, schematic discriminator | met |
-| `supply_current_power` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
-| `supply_current_loop` | at least 0.25 mA, at most 1.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core | met |
-| `bias_current_startup` | at least 30 uA, at most 100 uA | default | 83.2 | 64.41 | 78.58 | 84.48 | extracted core, schematic discriminator | met |
-| `startup_10ns` | at most 2 us | default | 1.235 | 1.691 | 1.581 | 0.906 | extracted core, schematic discriminator | met |
-| `startup_1us` | at most 2 us | default | 0.8717 | 1.239 | 1.216 | 0.6211 | extracted core, schematic discriminator | met |
-| `startup_vref_10ns` | at most 20 us | default | 10.7 | 11.84 | 13.65 | 8.269 | extracted core, schematic discriminator | met |
-| `startup_vref_1us` | at most 20 us | default | 10.26 | 11.44 | 13.2 | 7.844 | extracted core, schematic discriminator | met |
-| `startup_vref_10us` | at most 20 us | default | 7.833 | 8.991 | 10.57 | 5.726 | extracted core, schematic discriminator | met |
-| `ladder_residual` | at most 10 ps | default | 6.334 | 8.967 | 8.998 | 4.733 | extracted core, schematic discriminator | met |
+| `switch_cf2_overdrive` | at least 0.25 V | ib 0 and 3 | 0.5829 | 0.3084 | 0.3965 | 0.7415 | schematic | met |
+| `supply_current_pulse` | at least 0.5 mA, at most 2.5 mA | default | 1.185 | 0.8803 | 1.104 | 1.221 | extracted core, schematic discriminator | met |
+| `mn1_current` | at least 0.2 mA, at most 1 mA | default | 0.5129 | 0.3867 | 0.4848 | 0.5271 | schematic | met |
+| `bias_current_dc` | at least 30 uA, at most 100 uA | default | 80.59 | 62.8 | 76.5 | 81.53 | schematic | met |
+| `bias_supply_sensitivity` | at least -5 %, at most 5 % | default | 2.958 | 3.075 | 2.816 | 3.292 | schematic | met |
+| `supply_current_dc` | at least 0.5 mA, at most 2.5 mA | default | 1.165 | 0.8702 | 1.091 | 1.191 | schematic | met |
+| `supply_current_noise` | at least 0.5 mA, at most 2.5 mA | default | 1.186 | 0.8824 | 1.105 | 1.25 | extracted core, schematic discriminator | met |
+| `supply_current_jitter` | at least 0.5 mA, at most 2.5 mA | default | 1.186 | 0.8825 | 1.106 | 1.222 | extracted core, schematic discriminator | met |
+| `supply_current_power` | at least 0.5 mA, at most 2.5 mA | default | 1.186 | 0.8803 | 1.104 | 1.222 | extracted core, schematic discriminator | met |
+| `supply_current_loop` | at least 0.25 mA, at most 1.5 mA | default | 1.186 | 0.8803 | 1.104 | 1.222 | extracted core | met |
+| `bias_current_startup` | at least 30 uA, at most 100 uA | default | 80.58 | 62.79 | 76.48 | 81.51 | extracted core, schematic discriminator | met |
+| `startup_10ns` | at most 2 us | default | 0.9697 | 1.615 | 1.005 | 1.012 | extracted core, schematic discriminator | met |
+| `startup_1us` | at most 2 us | default | 0.5684 | 1.265 | 0.634 | 0.6388 | extracted core, schematic discriminator | met |
+| `startup_vref_10ns` | at most 20 us | default | 10.7 | 11.88 | 13.66 | 8.275 | extracted core, schematic discriminator | met |
+| `startup_vref_1us` | at most 20 us | default | 10.26 | 11.46 | 13.21 | 7.854 | extracted core, schematic discriminator | met |
+| `startup_vref_10us` | at most 20 us | default | 7.825 | 9.028 | 10.59 | 5.727 | extracted core, schematic discriminator | met |
+| `ladder_residual` | at most 10 ps | default | 6.273 | 8.946 | 8.894 | 4.745 | extracted core, schematic discriminator | met |
 | `ladder_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `supply_current_model` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `ladder_tot_rises` | at least 1 | default | 0 (missed) | 1 | 0 (missed) | 1 | extracted core, schematic discriminator | open |
+| `supply_current_model` | at least 0.5 mA, at most 2.5 mA | default | 1.185 | 0.8803 | 1.104 | 1.221 | extracted core, schematic discriminator | met |
 | `burst_fires` | at least 1 | default | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `burst_vref_kick` | at most 0.2 mV | default | 0.0107 | 0.01053 | 0.01202 | 0.01036 | extracted core, schematic discriminator | met |
-| `burst_toa_shift_0p2pc` | at least -20 ps, at most 20 ps | default | -6.771 | -5.498 | -6.827 | -6.83 | extracted core, schematic discriminator | met |
-| `burst_toa_shift_1pc` | at least -20 ps, at most 20 ps | default | -15.53 | -3.93 | -16.14 | -15.24 | extracted core, schematic discriminator | met |
-| `supply_current_burst` | at least 0.5 mA, at most 2.5 mA | default | 1.188 | 0.882 | 1.106 | 1.225 | extracted core, schematic discriminator | met |
+| `burst_vref_kick` | at most 0.2 mV | default | 0.01069 | 0.01052 | 0.01201 | 0.01037 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_0p2pc` | at least -20 ps, at most 20 ps | default | -6.776 | -5.503 | -6.825 | -6.829 | extracted core, schematic discriminator | met |
+| `burst_toa_shift_1pc` | at least -20 ps, at most 20 ps | default | -15.51 | -3.956 | -16.15 | -15.24 | extracted core, schematic discriminator | met |
+| `supply_current_burst` | at least 0.5 mA, at most 2.5 mA | default | 1.185 | 0.8803 | 1.104 | 1.221 | extracted core, schematic discriminator | met |
 | `sink_vds` | at least 0.15 V | default | 0.2425 | 0.1651 | 0.2139 | 0.3051 | schematic | met |
-| `sink_vds_ib3` | at least 0.15 V | ib 3 | 0.2564 | 0.1777 | 0.2273 | 0.3184 | schematic | met |
-| `tail_margin` | at least 50 mV | default | 421.1 | 236.7 | 302.2 | 477.2 | schematic | met |
-| `tail_margin_ib3` | at least 50 mV | ib 3 | 408.1 | 224.8 | 289.7 | 464.6 | schematic | met |
+| `sink_vds_ib3` | at least 0.15 V | ib 3 | 0.2563 | 0.1777 | 0.2272 | 0.3184 | schematic | met |
+| `tail_margin` | at least 50 mV | default | 421.2 | 236.8 | 302.3 | 477.2 | schematic | met |
+| `tail_margin_ib3` | at least 50 mV | ib 3 | 408.2 | 224.8 | 289.7 | 464.7 | schematic | met |
 | `function_ib3` | at least 1 | ib 3 | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `hysteresis_code0` | at least 0 mV, at most 0.15 mV | hys 0 | 0.03416 | 0.06589 | 0.05188 | 0.007043 | extracted core, schematic discriminator | met |
+| `hysteresis_code0` | at least 0 mV, at most 0.15 mV | hys 0 | 0.05605 | 0.06624 | 0.05213 | 0.01594 | extracted core, schematic discriminator | met |
 | `function_hys0` | at least 1 | hys 0 | 1 | 1 | 1 | 1 | extracted core, schematic discriminator | met |
-| `hysteresis_code1` | at least 0.15 mV, at most 1 mV | hys 1 | 0.2785 | 0.2519 | 0.2925 | 0.2376 | extracted core, schematic discriminator | met |
-| `hysteresis_code2` | at least 0.15 mV, at most 1 mV | hys 2 | 0.5016 | 0.4132 | 0.5084 | 0.4508 | extracted core, schematic discriminator | met |
-| `hysteresis_code3` | at least 0.5 mV, at most 1 mV | hys 3 | 0.7465 | 0.5981 | 0.7507 | 0.7042 | extracted core, schematic discriminator | met |
-| `baseline_spread` | at most 0.005 V | sigma of 20 samples | 0.00442 |  |  |  | extracted core, schematic discriminator | met |
+| `hysteresis_code1` | at least 0.15 mV, at most 1 mV | default | 0.2785 | 0.2536 | 0.2932 | 0.2379 | extracted core, schematic discriminator | met |
+| `hysteresis_code2` | at least 0.15 mV, at most 1 mV | hys 2 | 0.5022 | 0.4155 | 0.5098 | 0.4577 | extracted core, schematic discriminator | met |
+| `hysteresis_code3` | at least 0.5 mV, at most 1 mV | hys 3 | 0.7449 | 0.603 | 0.7422 | 0.7006 | extracted core, schematic discriminator | met |
+| `baseline_spread` | at most 0.005 V | sigma of 20 samples | 0.003586 |  |  |  | extracted core, schematic discriminator | met |
 | `dac_bottom` | at most 0.147 V | default | 0.09816 | 0.08817 | 0.08848 | 0.1076 | schematic | met |
 | `dac_top` | at least 0.355 V | default | 0.4251 | 0.385 | 0.3807 | 0.4729 | schematic | met |
 | `dac_step` | at most 0.4 mV | default | 0.3301 | 0.2997 | 0.2949 | 0.3689 | schematic | met |
@@ -233,18 +234,18 @@ margins, currents and corner cases that the specification's rows rely on.
 | `dac_monotonic` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
 | `dac_model_monotonic` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
 | `dac_model_agreement` | at most 0.5 LSB | default | 0.1498 | 0.1628 | 0.1992 | 0.1288 | schematic | met |
-| `dac_settle` | at most 20 us | default | 12.23 | 14.92 | 15.64 | 9.2 | schematic | met |
-| `dac_carry_settle` | at most 20 us | default | 2.23 | 3.62 | 3.947 | 1.638 | schematic | met |
+| `dac_settle` | at most 20 us | default | 12.1 | 14.85 | 15.63 | 9.182 | schematic | met |
+| `dac_carry_settle` | at most 20 us | default | 2.259 | 3.688 | 3.899 | 1.638 | schematic | met |
 | `dac_threshold_noise` | at most 0.1 mV | default | 0.02582 | 0.02195 | 0.02568 | 0.02468 | schematic | met |
 | `dac_function` | at least 1 | default | 1 | 1 | 1 | 1 | schematic | met |
-| `supply_current_dac` | at least 0.5 mA, at most 2.5 mA | default | 1.193 | 0.8863 | 1.11 | 1.231 | schematic | met |
+| `supply_current_dac` | at least 0.5 mA, at most 2.5 mA | default | 1.19 | 0.8845 | 1.108 | 1.228 | schematic | met |
 | `dac_string_current` | at least 3 uA, at most 9 uA | default | 5.143 | 4.183 | 4.023 | 6.742 | schematic | met |
 <!-- end of design rows -->
 
 ### Rows not met or open
 
 <!-- open rows: written by doc/datasheet.py -->
-Every row of the run is met.
+- `ladder_tot_rises` (at least 1) is open, and its worst figure is 0 at tt. The open item reads: unmet: TOT falls between the 331 and 531 fC ladder hits at tt (by 0.077 ns) and at ss_hot (by 0.284 ns), model bench (signoff sim, 2026-12-23, commit d71cf82); the cause, I2 charging Mn1's drain while a hit cuts Mn1 off so that IN overshoots on its return and ends TOT early, was found on a scratch copy, and a drain sink driven by FOL made TOT rise at the four corners there, but that circuit had not been checked on every row and the drawn core when this list was written, so it is not in the design; one attempt of three is recorded in doc/attempts/tot_rise.rst.
 <!-- end of open rows -->
 
 ### What each row measures
@@ -291,6 +292,7 @@ Every row of the run is met.
 | `startup_vref_10us` | VREF within one DAC step of its final value after a 10 us supply ramp, DAC on VTH at the code 5 mV above FOL | `startup.vref_settle_10us_us` |
 | `ladder_residual` | Rms residual of a cubic fit of TOA on TOT over the Landau sample, from the transistor charge ladder (6 fC to 60 pC) | `model.transistor_residual_ps` |
 | `ladder_fires` | Every ladder hit from 6 fC to 60 pC fires exactly once and recovers | `model.ladder_fires_ok` |
+| `ladder_tot_rises` | TOT rises from each ladder charge to the next, 6 fC to 60 pC (model.tot_step_min_ns is the smallest step) | `model.tot_rises_ok` |
 | `supply_current_model` | Front-end supply current of the ladder bench before its first hit | `model.idd_ma` |
 | `burst_fires` | Hits of 0.2, 1, 5 and 60 pC, each followed by 6 fC 25 ns after OUT falls, and a lone 6 fC hit each fire exactly once | `burst.burst_fires_ok` |
 | `burst_vref_kick` | VREF moved 25 ns after the 1 pC hit's OUT falls, against VREF before the hit (magnitude) | `burst.vref_kick_mv` |
@@ -304,7 +306,7 @@ Every row of the run is met.
 | `function_ib3` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, highest I2 setting | `pulse.fires_ok` |
 | `hysteresis_code0` | Input-referred hysteresis at hysteresis code 0 | `pulse.hysteresis_mv` |
 | `function_hys0` | Each 6 and 15 fC pulse fires exactly once and TOT rises with charge, hysteresis code 0 | `pulse.fires_ok` |
-| `hysteresis_code1` | Input-referred hysteresis at hysteresis code 1 | `pulse.hysteresis_mv` |
+| `hysteresis_code1` | Input-referred hysteresis at hysteresis code 1, the default setting | `pulse.hysteresis_mv` |
 | `hysteresis_code2` | Input-referred hysteresis at hysteresis code 2 | `pulse.hysteresis_mv` |
 | `hysteresis_code3` | Input-referred hysteresis at hysteresis code 3 | `pulse.hysteresis_mv` |
 | `baseline_spread` | Standard deviation of the discriminator baseline (threshold scan) over 20 mismatch samples at tt | `pulse.baseline_v` |
@@ -340,8 +342,8 @@ delay below.
 | Corner | TOA shift after 5 pC (ps) | TOA shift after 60 pC (ps) |
 |---|---|---|
 | tt | 40 | 70 |
-| ss_cold | 143 | 175 |
-| ss_hot | 82 | 123 |
+| ss_cold | 143 | 176 |
+| ss_hot | 83 | 123 |
 | ff_cold | 17 | 35 |
 <!-- end of recovery -->
 
@@ -358,7 +360,7 @@ TOA and TOT against charge on the transistor ladder of the model bench.
 
 ![walk](plots/walk.png)
 
-TOA against TOT on the transistor ladder, with the cubic fitted over the Landau sample, and the residual of each ladder hit against its charge. Most of the sample lies below 50 fC, so the rms over the sample is far smaller than the residual of the largest hits.
+TOA against TOT on the transistor ladder, with the cubic fitted over the Landau sample, and the residual of each ladder hit against its charge. Most of the sample lies below 50 fC, so the rms over the sample is far smaller than the residual of the largest hits. Note that at tt the residual exceeds 50 ps from 6 to 6.99 fC (largest 76 ps), 335 to 754 fC (largest 114 ps), 989 to 2.29e+03 fC (largest 171 ps) and 6.33e+03 to 6e+04 fC (largest 184 ps). Note that at ss_cold the residual exceeds 50 ps from 211 to 650 fC (largest 102 ps), 830 to 2.54e+03 fC (largest 226 ps), 3.68e+03 to 4.92e+03 fC (largest 51 ps) and 6.22e+03 to 6e+04 fC (largest 185 ps). Note that at ss_hot the residual exceeds 50 ps from 6 to 6.11 fC (largest 52 ps), 270 to 771 fC (largest 181 ps), 936 to 2.34e+03 fC (largest 225 ps) and 4.16e+03 to 6e+04 fC (largest 216 ps). Note that at ff_cold the residual exceeds 50 ps from 6 to 6.99 fC (largest 76 ps), 356 to 621 fC (largest 67 ps), 915 to 1.87e+03 fC (largest 122 ps) and 1.01e+04 to 6e+04 fC (largest 149 ps).
 
 ![jitter_terms](plots/jitter_terms.png)
 
@@ -380,7 +382,7 @@ runs DRC, LVS and extraction and holds the core's output noise with 3.4 pF at
 IN to the specification's 1.0 mV.
 
 <!-- core: written by doc/datasheet.py -->
-The core's own sign-off run (`build/signoff/core`, 1.6c, written 2026-12-23 08:57 UTC) ends in SIGNOFF PASS.
+The core's own sign-off run (`build/signoff/core`, 1.6c, written 2026-12-23 17:42 UTC) ends in SIGNOFF PASS.
 
 | Check | Status | Items passed |
 |---|---|---|
@@ -398,10 +400,10 @@ The area is 17,509 um2 (`core.area_um2`).
 
 | Row | Place | Figure | Unit |
 |---|---|---|---|
-| `core_output_noise` | tt | 0.4968 | mV |
-| `core_output_noise` | ss_cold | 0.4266 | mV |
-| `core_output_noise` | ss_hot | 0.504 | mV |
-| `core_output_noise` | ff_cold | 0.4386 | mV |
+| `core_output_noise` | tt | 0.4967 | mV |
+| `core_output_noise` | ss_cold | 0.4265 | mV |
+| `core_output_noise` | ss_hot | 0.5039 | mV |
+| `core_output_noise` | ff_cold | 0.4385 | mV |
 <!-- end of core -->
 
 ## Regenerating this datasheet
