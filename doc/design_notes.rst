@@ -203,6 +203,16 @@ Ladder residual over 10 ps at ss_cold with an lvt Mn1
    (150 uA instead of 60 uA) keeps TOT growing through that range and gave
    7.7 ps. doc/attempts/ladder_residual.rst lists the attempts.
 
+TOT falling between 331 and 531 fC
+   TOT falls from the 331 fC ladder hit to the 531 fC one at tt (by
+   0.064 ns) and ss_hot (by 0.288 ns) in the clean-clone CI run of commit
+   7324f98, so one TOT there belongs to several charges. Runs on scratch
+   copies point to I2 charging Mn1's drain while a hit cuts Mn1 off, so
+   that IN overshoots on its return and TOT ends early. A sink on Mn1's
+   drain driven by FOL made TOT rise at the four corners on a scratch copy,
+   but it is not in the design yet, and the row ``ladder_tot_rises`` is
+   open (doc/attempts/tot_rise.rst).
+
 Follower
 --------
 
