@@ -56,11 +56,8 @@ END_CURRENT = 10e-6
 SETTINGS = (("rf", 2), ("ib", 0), ("hys", 1))
 
 # A gmin or source stepping that fails and is followed by one that completes is
-# no error, so "failed" counts only as a failed measure's own line. Each stop of
-# the transient prints "simulation interrupted", which is no error either.
-NGSPICE_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
-                             r"|timestep too small|iteration limit|no such vector|no such variable",
-                             re.IGNORECASE | re.MULTILINE)
+# no error, and each stop of the transient is reported as an interruption.
+NGSPICE_TROUBLE = ladder.STOPPED_TROUBLE
 
 
 class DacError(Exception):

@@ -58,13 +58,14 @@ NGSPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset no
 NGSPICE_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
                              r"|timestep too small|iteration limit|interrupted|no such vector",
                              re.IGNORECASE | re.MULTILINE)
-# A hit stops at its edges and resumes, and ngspice reports each stop as an
-# interruption. The first stop of each hit is also reported as "Too many
-# iterations without convergence", the message left by the operating point's
-# dynamic gmin stepping, so neither counts; a record cut short fails instead.
-HIT_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
-                         r"|timestep too small|iteration limit|no such vector|no such variable",
-                         re.IGNORECASE | re.MULTILINE)
+# A transient that stops and resumes (each ladder hit at its edges, the dac
+# bench at each code) is reported as interrupted at every stop. The first stop
+# of each hit is also reported as "Too many iterations without convergence", the
+# message left by the operating point's dynamic gmin stepping, so neither
+# counts; a record cut short fails instead.
+STOPPED_TROUBLE = re.compile(r"^\s*error\b|\berror:|^\s*meas\b.*\bfailed|aborted"
+                             r"|timestep too small|iteration limit|no such vector|no such variable",
+                             re.IGNORECASE | re.MULTILINE)
 
 
 class LadderError(Exception):

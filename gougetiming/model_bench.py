@@ -146,7 +146,7 @@ def run_ladder(folder, root):
     say(f"running {len(runs)} hits from {ladder.LADDER_FC[0]:g} to {ladder.LADDER_FC[-1]:g} fC "
         f"and the threshold steps in {len(decks)} processes")
     for (deck, _), group, (_, cpu) in zip(decks, groups,
-                                          ladder.run_parallel(folder, decks, ladder.HIT_TROUBLE)):
+                                          ladder.run_parallel(folder, decks, ladder.STOPPED_TROUBLE)):
         say(f"  {deck}: {', '.join(runs[index]['title'] for index in group)}; {cpu:.1f} s CPU")
     return log
 

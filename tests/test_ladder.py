@@ -423,7 +423,7 @@ def toy_hits(tmp_path_factory):
         (folder / deck).write_text(template.replace("@HITS@", ladder.hit_commands(run)))
         decks.append((deck, deck.replace(".sp", ".log")))
     print("running three toy hits side by side")
-    results = ladder.run_parallel(folder, decks, ladder.HIT_TROUBLE)
+    results = ladder.run_parallel(folder, decks, ladder.STOPPED_TROUBLE)
     return folder, results
 
 
