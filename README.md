@@ -52,7 +52,7 @@ the corner (model bench of the run below).
 ## Results
 
 <!-- results: written by doc/datasheet.py -->
-The table below is written by `doc/datasheet.py` from `build/signoff/frontend`, which signoff run (1.6c) wrote on 2026-12-23 18:50 UTC. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C), and the run covers tt, ss_cold, ss_hot and ff_cold. The settings are the defaults unless a row names others. `doc/datasheet.md` gives every figure at every corner, the rows of the project's own and the plots.
+The table below is written by `doc/datasheet.py` from `build/signoff/frontend`, which signoff run (1.6c) wrote on 2026-12-23 19:48 UTC. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -30 C), ss_hot (1.62 V, 60 C) and ff_cold (1.98 V, -30 C), and the run covers tt, ss_cold, ss_hot and ff_cold. The settings are the defaults unless a row names others. `doc/datasheet.md` gives every figure at every corner, the rows of the project's own and the plots.
 
 | Row | Limit | tt | Worst (where) | Source | Status |
 |---|---|---|---|---|---|
@@ -150,13 +150,12 @@ HOME. CI is not yet within the 30 minutes that it aims at. A whole run took
 49 min 42 s on eight cores on a clean clone of commit 428b080
 (2026-12-23). After the model, pulse, burst and startup benches were made
 shorter (`doc/design_notes.rst`), `time .ci/run` on a clean clone of commit
-7324f98 with `../shared` beside it took 69 min 22 s on eight cores
-(2026-12-23): 44 min 32 s for the specification rows and 24 min 10 s for
-the three circuit faults. Other simulations shared the machine during that
-run, so the figure is an upper bound, not the time of CI alone. That run is
-the one the results above come from. It ended in SIGNOFF PASS for the core
-and SIGNOFF OPEN for the front end, with `ladder_tot_rises` the only item
-open and every fault caught.
+4a0c838 with `../shared` beside it took 38 min 7 s on eight cores with
+nothing else running (2026-12-23): 25 min 6 s for the specification rows
+and 12 min 17 s for the three circuit faults. That run is the one the
+results above come from. It exited 0, with SIGNOFF PASS for the core and
+SIGNOFF OPEN for the front end, `ladder_tot_rises` the only item open and
+every fault caught.
 
 ## Ports
 

@@ -150,7 +150,7 @@ The run that made the tables:
 <!-- run: written by doc/datasheet.py -->
 | Folder | Command | Written | Version | Verdict | Corners | Extracted cells | Schematic cells |
 |---|---|---|---|---|---|---|---|
-| `build/signoff/frontend` | signoff run | 2026-12-23 18:50 UTC | 1.6c (report.json) | OPEN | tt, ss_cold, ss_hot, ff_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
+| `build/signoff/frontend` | signoff run | 2026-12-23 19:48 UTC | 1.6c (report.json) | OPEN | tt, ss_cold, ss_hot, ff_cold | core | bias, bias_filters, dac, discriminator, follower, tia, vth_filter |
 <!-- end of run -->
 
 ### Specification rows
@@ -245,7 +245,7 @@ margins, currents and corner cases that the specification's rows rely on.
 ### Rows not met or open
 
 <!-- open rows: written by doc/datasheet.py -->
-- `ladder_tot_rises` (at least 1) is open, and its worst figure is 0 at tt. The open item reads: unmet: TOT falls between the 331 and 531 fC ladder hits at tt (by 0.077 ns) and at ss_hot (by 0.284 ns), model bench (signoff sim, 2026-12-23, commit d71cf82); the cause, I2 charging Mn1's drain while a hit cuts Mn1 off so that IN overshoots on its return and ends TOT early, was found on a scratch copy, and a drain sink driven by FOL made TOT rise at the four corners there, but that circuit had not been checked on every row and the drawn core when this list was written, so it is not in the design; one attempt of three is recorded in doc/attempts/tot_rise.rst.
+- `ladder_tot_rises` (at least 1) is open, and its worst figure is 0 at tt. The open item reads: unmet: TOT falls between the 331 and 531 fC ladder hits at tt (by 0.064 ns) and at ss_hot (by 0.288 ns), model bench of the clean-clone CI run of commit 7324f98 (2026-12-23); the cause, I2 charging Mn1's drain while a hit cuts Mn1 off so that IN overshoots on its return and ends TOT early, was found on a scratch copy, and a drain sink driven by FOL made TOT rise at the four corners there, but that circuit had not been checked on every row and the drawn core when this list was written, so it is not in the design; one attempt of three is recorded in doc/attempts/tot_rise.rst.
 <!-- end of open rows -->
 
 ### What each row measures
@@ -382,7 +382,7 @@ runs DRC, LVS and extraction and holds the core's output noise with 3.4 pF at
 IN to the specification's 1.0 mV.
 
 <!-- core: written by doc/datasheet.py -->
-The core's own sign-off run (`build/signoff/core`, 1.6c, written 2026-12-23 17:42 UTC) ends in SIGNOFF PASS.
+The core's own sign-off run (`build/signoff/core`, 1.6c, written 2026-12-23 19:11 UTC) ends in SIGNOFF PASS.
 
 | Check | Status | Items passed |
 |---|---|---|
