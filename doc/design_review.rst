@@ -446,3 +446,9 @@ the plan's steps on CI time and on the next drawn blocks.
      - The model bench's faults now fill the idle cores, and the run was
        timed after the changes.
      - ``time .ci/run`` on a clean clone, stated in the README
+   * - E9
+     - The datasheet implied that one threshold scan serves every temperature
+       and supply, and did not state the Landau sample of the time-walk rows.
+     - misleads a user
+     - The datasheet's Operation section and conditions table state both.
+     - ``doc/datasheet.md``

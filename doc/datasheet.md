@@ -75,8 +75,8 @@ give the DC transimpedance of each code against them.
 | VDDA, VDDD | 1.62 to 1.98 V |
 | Temperature | -30 to 60 C |
 | Sensor | 3.4 pF, current pulse with a 500 ps rise and a 1 ns fall |
-| Charge | 6 fC up, Landau most probable value 15 fC; fires and recovers up to 60 pC |
-| Threshold | 5 mV above the FOL baseline, found by a threshold scan |
+| Charge | 6 fC up, Landau with most probable value 15 fC and FWHM 5.1 fC; fires and recovers up to 60 pC |
+| Threshold | 5 mV above the FOL baseline, found by a threshold scan at the present temperature and supply |
 
 The figures below are simulated at four corners. Each pairs a process with
 the supply, temperature and passives that stress it most.
@@ -97,12 +97,23 @@ and load OUT with 20 fF.
 After power-up the bias starts by itself and FOL settles within the figures
 of the start-up rows. You then find the FOL baseline with a threshold scan
 (the DAC code at which OUT toggles with no hit) and set the code 5 mV above
-it, which calibrates out the discriminator's offset. Every hit from 6 fC up
-then fires OUT exactly once. TOA falls with charge and TOT rises with it, so
-a third-order fit of TOA against TOT, taken once for the pixel, removes the
-time walk. Rf sets the gain and, with Cf, the pulse shape. The IB code
-raises I1 and I2 up to twice their default, and the stretch row
-`le_jitter_15fc_high_power` gives the jitter at its highest setting.
+it, which calibrates out the discriminator's offset. The FOL baseline moves
+with temperature and VDDA, and the DAC's output, a fixed share of VDDA, does
+not follow it. The 5 mV margin therefore holds only at the temperature and
+supply of the scan, so you must scan again whenever either has changed. Every
+hit from 6 fC up then fires OUT exactly once.
+
+TOA falls with charge and TOT rises with it, so a third-order fit of TOA
+against TOT, taken once for the pixel, removes the time walk. The time-walk
+figures (rows `time_walk_residual` and `ladder_residual`) are taken over a
+Landau distribution of most probable value 15 fC and FWHM 5.1 fC
+(`scipy.stats.landau`, scale 2 fC), using its 20,000 quantiles above 6 fC.
+The residual grows with the width of the distribution, because its largest
+values lie in the tail. The figures hold for that sample alone.
+
+Rf sets the gain and, with Cf, the pulse shape. The IB code raises I1 and I2
+up to twice their default, and the stretch row `le_jitter_15fc_high_power`
+gives the jitter at its highest setting.
 
 The DAC's string hangs in a resistor divider from VDDA, so its range is a
 fixed share of VDDA: code 0 at 0.054·VDDA and a span of 0.182·VDDA, with one
